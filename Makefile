@@ -1,0 +1,46 @@
+CONFIG := signoff/ook_tx.toml
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+STIMULUS := tests/cases/prbs7_50mbps.spice tests/cases/prbs7_100mbps.spice
+
+.PHONY: all stream stimulus test meas-test signoff blocks keying channel idle clean
+
+all: stream
+
+stream: $(STIMULUS)
+	$(SIGNOFF) sim $(CONFIG) stream --corner $(CORNER) --samples 0
+
+stimulus: $(STIMULUS)
+
+tests/cases/prbs7_50mbps.spice: meas/prbs.py
+	$(PYTHON) -m meas.prbs --rate 50e6 --lead 100e-9 --tail 60e-9 --edge 100e-12 --name vdata --plus data_src > $@
+
+tests/cases/prbs7_100mbps.spice: meas/prbs.py
+	$(PYTHON) -m meas.prbs --rate 100e6 --lead 100e-9 --tail 60e-9 --edge 100e-12 --name vdata --plus data_src > $@
+
+test: meas-test signoff
+
+meas-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(STIMULUS)
+	$(SIGNOFF) run $(CONFIG)
+
+# single benches at one corner, while designing
+keying channel idle stream100:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# block benches of the design review, at tt and ss_cold
+BLOCK_BENCHES := stack_gm switch_ron damp_ron driver_delay driver_idle core_tank
+
+blocks:
+	for bench in $(BLOCK_BENCHES); do \
+	  for corner in tt ss_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
+
+clean:
+	rm -rf build

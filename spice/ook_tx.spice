@@ -1,0 +1,21 @@
+.subckt ook_tx data trim2 trim1 trim0 rf_out vdd vss
+xdriver data on on_b damp vdd vss tx_driver
+xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd vss tx_core
+
+* tank coil, outside the drawn core
+xtank tank_p tank_n coil l=30n q=30
+
+xmatch tank_p tank_n rf_out vss tx_match
+
+* estimated wire loads
+cw_data data vss 10f
+cw_on on vss 50f
+cw_on_b on_b vss 50f
+cw_damp damp vss 30f
+cw_tank_p tank_p vss 60f
+cw_tank_n tank_n vss 60f
+cw_trim0 trim0 vss 10f
+cw_trim1 trim1 vss 10f
+cw_trim2 trim2 vss 10f
+cw_rf_out rf_out vss 100f
+.ends ook_tx

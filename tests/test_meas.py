@@ -1,0 +1,419 @@
+import math
+import os
+import shlex
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+# the package is imported from this checkout, wherever pytest is started
+sys.path.insert(0, str(ROOT))
+
+from meas.channel import best_code, channel_figures, largest_step  # noqa: E402
+from meas.envelope import carrier_frequency, envelope  # noqa: E402
+from meas.keying import keying_figures, measure_keying, power_dbm  # noqa: E402
+from meas.prbs import prbs7, prbs15  # noqa: E402
+from meas.slicer import slice_envelope  # noqa: E402
+from meas.stream import measure_stream  # noqa: E402
+from meas.wave import MeasureError, read_wrdata  # noqa: E402
+
+STEP = 10e-12
+CARRIER = 450e6
+AMPLITUDE = 0.3
+VDD = 1.8
+DELAY = 0.3e-9
+
+
+# synthetic records
+
+def grid(stop):
+    return np.arange(int(round(stop / STEP)) + 1) * STEP
+
+
+def data_ramp(time, pulses, edge=100e-12):
+    """Logic signal whose 50% crossings fall exactly on each pulse's rise and fall."""
+    level = np.zeros_like(time)
+    for rise, fall in pulses:
+        level += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return VDD * level
+
+
+def keyed_amplitude(time, segments):
+    """First-order amplitude through (start, target, time constant) segments."""
+    amplitude = np.zeros_like(time)
+    level = 0.0
+    for index, (start, target, tau) in enumerate(segments):
+        stop = segments[index + 1][0] if index + 1 < len(segments) else np.inf
+        inside = (time >= start) & (time < stop)
+        amplitude[inside] = target + (level - target) * np.exp(-(time[inside] - start) / tau)
+        level = target + (level - target) * math.exp(-(stop - start) / tau) if stop < np.inf else level
+    return amplitude
+
+
+def carrier(time, amplitude, frequency=CARRIER, phase=0.4):
+    return amplitude * np.cos(2 * np.pi * frequency * time + phase)
+
+
+def keying_record(rise_taus=(3e-9, 3e-9), fall_taus=(1.2e-9, 1.2e-9), stop=440e-9):
+    pulses = [(20e-9, 170e-9), (190e-9, 340e-9)]
+    time = grid(stop)
+    segments = []
+    for (rise, fall), rise_tau, fall_tau in zip(pulses, rise_taus, fall_taus):
+        segments += [(rise + DELAY, AMPLITUDE, rise_tau), (fall + DELAY, 0.0, fall_tau)]
+    rf_out = carrier(time, keyed_amplitude(time, segments))
+    return time, rf_out, data_ramp(time, pulses)
+
+
+def smoothing(tau):
+    """Gain of the one-period average on an exponential of time constant tau."""
+    half = 0.5 / CARRIER / tau
+    return math.sinh(half) / half
+
+
+def expected_t_on(tau):
+    return DELAY + tau * math.log(10 * smoothing(tau))
+
+
+def expected_t_off(tau):
+    return DELAY + tau * math.log(10 ** 1.5 * smoothing(tau))
+
+
+def write_record(path, time, columns):
+    names = ["time"] + list(columns)
+    data = np.column_stack([time] + list(columns.values()))
+    header = " ".join(f"{name:<14}" for name in names)
+    np.savetxt(path, data, fmt="%.7e", header=header, comments="")
+
+
+def run_cli(module, folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+# carrier and envelope
+
+@pytest.mark.parametrize("frequency", [450e6, 437.3e6])
+def test_frequency_of_clean_tone(frequency):
+    time = grid(100e-9)
+    measured = carrier_frequency(time, carrier(time, 0.2, frequency, phase=1.1), 0, 100e-9)
+    assert abs(measured / frequency - 1) < 2e-4
+
+
+def test_envelope_rejects_supply_step_and_harmonic():
+    time = grid(100e-9)
+    signal = carrier(time, AMPLITUDE) + 0.05 * np.cos(4 * np.pi * CARRIER * time) + 0.2 * (time > 50e-9)
+    measured = envelope(time, signal, CARRIER)
+    settled = (time > 10e-9) & (time < 90e-9) & (np.abs(time - 50e-9) > 1.2e-9)
+    assert np.allclose(measured[settled], AMPLITUDE, rtol=0.01)
+
+
+# keying
+
+def test_keying_known_answers():
+    time, rf_out, data = keying_record()
+    frequency, bursts, tanks = measure_keying(time, rf_out, data, {"p": 0.5 * rf_out + 0.9})
+    assert abs(frequency / CARRIER - 1) < 2e-4
+    assert len(bursts) == 2
+    for burst in bursts:
+        assert burst["amplitude"] == pytest.approx(AMPLITUDE, rel=0.01)
+        assert burst["t_on"] == pytest.approx(expected_t_on(3e-9), abs=0.25e-9)
+        assert burst["t_off"] == pytest.approx(expected_t_off(1.2e-9), abs=0.3e-9)
+    assert tanks["p"] == pytest.approx(0.5 * AMPLITUDE, rel=0.01)
+    assert power_dbm(AMPLITUDE) == pytest.approx(10 * math.log10(0.3 ** 2 / 100 / 1e-3))
+
+
+def test_burst_after_single_zero_bit_is_not_counted_into_t_off():
+    time, rf_out, data = keying_record()
+    _, bursts, _ = measure_keying(time, rf_out, data)
+    assert bursts[0]["t_off"] < 6e-9
+    assert bursts[0]["t_off"] == pytest.approx(expected_t_off(1.2e-9), abs=0.3e-9)
+
+
+def test_envelope_above_level_at_next_edge_fails():
+    time, rf_out, data = keying_record(fall_taus=(8e-9, 1.2e-9))
+    with pytest.raises(MeasureError, match="still above"):
+        measure_keying(time, rf_out, data)
+
+
+def test_record_ending_during_decay_fails():
+    time, rf_out, data = keying_record(fall_taus=(1.2e-9, 8e-9), stop=345e-9)
+    with pytest.raises(MeasureError, match="still above"):
+        measure_keying(time, rf_out, data)
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_keying_reports_worse_edge_in_either_order(slow):
+    rise_taus = [2e-9, 2e-9]
+    fall_taus = [1.0e-9, 1.0e-9]
+    rise_taus[slow] = 3.5e-9
+    fall_taus[1 - slow] = 1.5e-9
+    time, rf_out, data = keying_record(tuple(rise_taus), tuple(fall_taus))
+    _, bursts, _ = measure_keying(time, rf_out, data)
+    for burst, rise_tau, fall_tau in zip(bursts, rise_taus, fall_taus):
+        assert burst["t_on"] == pytest.approx(expected_t_on(rise_tau), abs=0.25e-9)
+        assert burst["t_off"] == pytest.approx(expected_t_off(fall_tau), abs=0.3e-9)
+
+    printed = dict(keying_figures(bursts, {"p": 0.1, "n": 0.2}))
+    assert printed["t_on_ns"] == pytest.approx(expected_t_on(3.5e-9) * 1e9, abs=0.25)
+    assert printed["t_off_ns"] == pytest.approx(expected_t_off(1.5e-9) * 1e9, abs=0.3)
+    assert printed["t_on_ns"] == max(printed["t_on_first_ns"], printed["t_on_second_ns"])
+    assert printed["t_off_ns"] == max(printed["t_off_first_ns"], printed["t_off_second_ns"])
+
+
+def test_keying_cli(tmp_path):
+    time, rf_out, data = keying_record()
+    write_record(tmp_path / "keying.txt", time, {"v(rf_out)": rf_out, "v(data)": data,
+                                                 "v(xdut.tank_p)": 0.9 + 0.4 * rf_out,
+                                                 "v(xdut.tank_n)": 0.9 - 1.2 * rf_out})
+    result = run_cli("meas.keying", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["t_on_ns", "t_off_ns", "pout_dbm", "amp_tank_p_v", "amp_tank_n_v",
+                             "t_on_first_ns", "t_on_second_ns", "t_off_first_ns", "t_off_second_ns"]
+    assert printed["pout_dbm"] == pytest.approx(power_dbm(AMPLITUDE), abs=0.1)
+    assert printed["amp_tank_p_v"] == pytest.approx(0.4 * AMPLITUDE, rel=0.01)
+    assert printed["amp_tank_n_v"] == pytest.approx(1.2 * AMPLITUDE, rel=0.01)
+
+
+# slicer and stream
+
+def stream_record(bits, rate=50e6, start=100e-9, tail=60e-9):
+    time = grid(start + len(bits) / rate + tail)
+    segments = [(start + index / rate + DELAY, AMPLITUDE if bit else 0.0, 3e-9 if bit else 1.2e-9)
+                for index, bit in enumerate(bits)]
+    segments.append((start + len(bits) / rate + DELAY, 0.0, 1.2e-9))
+    return time, carrier(time, keyed_amplitude(time, segments))
+
+
+def test_clean_prbs7_has_no_errors():
+    bits = prbs7()
+    time, rf_out = stream_record(bits)
+    errors, opening, sliced = measure_stream(time, rf_out, bits, 100e-9, 50e6)
+    assert errors == 0
+    assert 50 < opening < 100
+
+
+@pytest.mark.parametrize("flipped", [3, 60])
+def test_one_flipped_bit_is_one_error(flipped):
+    bits = prbs7()
+    sent = bits.copy()
+    sent[flipped] ^= 1
+    time, rf_out = stream_record(sent)
+    errors, _, _ = measure_stream(time, rf_out, bits, 100e-9, 50e6)
+    assert errors == 1
+
+
+def test_record_with_fewer_bits_fails():
+    bits = prbs7()
+    time, rf_out = stream_record(bits[:120], tail=0)
+    with pytest.raises(MeasureError, match="of 127 bits"):
+        measure_stream(time, rf_out, bits, 100e-9, 50e6)
+
+
+def test_slicer_does_not_use_sent_bits():
+    bits = prbs7()
+    time, rf_out = stream_record(bits)
+    output = envelope(time, rf_out, CARRIER)
+    sliced = slice_envelope(time, output, 100e-9, 50e6, bits.size)
+    assert np.array_equal(sliced["decisions"], bits)
+    assert AMPLITUDE * 0.1 < sliced["threshold"] < AMPLITUDE * 0.9
+
+
+def test_stream_cli_at_100_mbps(tmp_path):
+    bits = prbs7()
+    time, rf_out = stream_record(bits, rate=100e6)
+    write_record(tmp_path / "stream100.txt", time, {"v(rf_out)": rf_out})
+    result = run_cli("meas.stream", tmp_path, "--rate", "100e6", "--bits", "127", "--start", "100e-9",
+                     "--record", "stream100.txt")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["errors", "eye_opening_pct"]
+    assert printed["errors"] == 0
+
+
+# channel
+
+def channel_folder(folder, frequencies, amplitudes, repeat):
+    time = grid(160e-9)
+    envelope_shape = keyed_amplitude(time, [(10e-9 + DELAY, 1.0, 3e-9)])
+    records = {f"channel_code{code}.txt": (frequency, amplitude)
+               for code, (frequency, amplitude) in enumerate(zip(frequencies, amplitudes))}
+    records["channel_repeat.txt"] = (repeat, amplitudes[4])
+    for name, (frequency, amplitude) in records.items():
+        write_record(folder / name, time, {"v(rf_out)": carrier(time, amplitude * envelope_shape, frequency)})
+
+
+def test_channel_cli(tmp_path):
+    frequencies = [400e6 * 1.016 ** code for code in range(8)]
+    channel_folder(tmp_path, frequencies, [0.25] * 8, frequencies[4] * 1.001)
+    result = run_cli("meas.channel", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    closest = min(range(8), key=lambda code: abs(frequencies[code] - 450e6))
+    assert printed["codes_running"] == 8
+    assert printed["best_code"] == closest
+    assert printed["error_pct"] == pytest.approx(abs(frequencies[closest] / 450e6 - 1) * 100, abs=0.01)
+    assert printed["step_pct"] == pytest.approx(1.6, abs=0.01)
+    assert printed["f_untrimmed_mhz"] == pytest.approx(frequencies[4] / 1e6, rel=1e-4)
+    assert printed["f_code7_mhz"] == pytest.approx(frequencies[7] / 1e6, rel=1e-4)
+    assert printed["repeat_pct"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_channel_dead_code_drops_step(tmp_path):
+    frequencies = [400e6 * 1.016 ** code for code in range(8)]
+    amplitudes = [0.25] * 8
+    amplitudes[2] = 0.05
+    channel_folder(tmp_path, frequencies, amplitudes, frequencies[4])
+    result = run_cli("meas.channel", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["codes_running"] == 7
+    assert "step_pct" not in printed
+    assert "f_code2_mhz" not in printed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_code_either_order(order):
+    frequencies = [449e6, 452e6, 460e6][::order]
+    best = best_code(frequencies, [True] * 3)
+    assert frequencies[best] == 449e6
+    assert best_code(frequencies, [code != best for code in range(3)]) == frequencies.index(452e6)
+
+
+def test_largest_step_either_position():
+    assert largest_step([400e6, 410e6, 412e6]) == pytest.approx(2.5)
+    assert largest_step([400e6, 402e6, 412e6]) == pytest.approx(10 / 402 * 100)
+    assert largest_step([412e6, 410e6, 400e6]) == pytest.approx(10 / 410 * 100)
+
+
+def test_channel_figures_without_running_code():
+    printed = dict(channel_figures([float("nan")] * 8, [False] * 8))
+    assert printed == {"codes_running": 0}
+
+
+# prbs
+
+def test_prbs7_sequence():
+    bits = prbs7()
+    assert "".join(map(str, bits[:31])) == "0000001000001100001010001111001"
+    assert bits.size == 127 and bits.sum() == 64
+    assert np.array_equal(prbs7(254)[127:], bits)
+    text = "".join(map(str, np.concatenate([bits, bits])))
+    assert "1111111" in text and "11111111" not in text and "0000000" not in text
+
+
+def test_prbs15_balance():
+    bits = prbs15()
+    assert bits.size == 32767 and bits.sum() == 16384
+    assert np.array_equal(prbs15(32767 + 15)[-15:], bits[:15])
+
+
+@pytest.mark.parametrize("case", ["prbs7_50mbps.spice", "prbs7_100mbps.spice"])
+def test_generated_case_is_current(case):
+    committed = (ROOT / "tests" / "cases" / case).read_text()
+    command = committed.splitlines()[0].removeprefix("* generated by ").removesuffix(", do not edit")
+    arguments = shlex.split(command)
+    assert arguments[:3] == ["python3", "-m", "meas.prbs"] and "--output" not in arguments
+    result = subprocess.run([sys.executable] + arguments[1:], cwd=ROOT, check=True, capture_output=True, text=True)
+    assert result.stdout == committed
+
+
+@pytest.mark.parametrize("rate", [50e6, 100e6])
+def test_generated_source_in_ngspice(rate, tmp_path):
+    case = ROOT / "tests" / "cases" / f"prbs7_{int(rate / 1e6)}mbps.spice"
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    deck = tmp_path / "source.sp"
+    deck.write_text(f"prbs source check\n.param vdd=1.8\n.include {case}\nrdata data_src 0 1k\n"
+                    ".control\ntran 1n 2800n\nlinearize v(data_src)\nset wr_singlescale\nset wr_vecnames\n"
+                    f"wrdata {tmp_path / 'source.txt'} v(data_src)\n.endc\n.end\n")
+    subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    wave = read_wrdata(tmp_path / "source.txt")
+    middles = 100e-9 + (np.arange(127) + 0.5) / rate
+    levels = np.interp(middles, wave.time, wave.column("v(data_src)"))
+    assert np.array_equal((levels > 0.9).astype(int), prbs7())
+    assert np.allclose(levels, 1.8 * prbs7(), atol=1e-6)
+
+
+# defective files
+
+GOOD_HEAD = " time           v(rf_out)      v(data)\n"
+
+
+def defective_files(folder):
+    rows = "".join(f" {index * 1e-11:.7e}  {0.1 * math.sin(index):.7e}  0.0000000e+00\n" for index in range(20))
+    (folder / "empty").mkdir()
+    (folder / "empty" / "keying.txt").write_text("")
+    (folder / "ragged").mkdir()
+    (folder / "ragged" / "keying.txt").write_text(GOOD_HEAD + rows + " 2.0000000e-10  1.2\n")
+    (folder / "text").mkdir()
+    (folder / "text" / "keying.txt").write_text(GOOD_HEAD + rows + " 2.0000000e-10  abc  0.0\n")
+    (folder / "nan").mkdir()
+    (folder / "nan" / "keying.txt").write_text(GOOD_HEAD + rows.replace("0.0000000e+00\n", "nan\n", 1))
+    (folder / "headless").mkdir()
+    (folder / "headless" / "keying.txt").write_text(rows)
+    (folder / "missing").mkdir()
+    return ["empty", "ragged", "text", "nan", "headless", "missing"]
+
+
+def test_defective_files_fail_naming_the_file(tmp_path):
+    for case in defective_files(tmp_path):
+        path = tmp_path / case / "keying.txt"
+        with pytest.raises(MeasureError) as caught:
+            read_wrdata(path)
+        assert str(path) in str(caught.value), case
+
+
+def test_defective_files_fail_the_cli(tmp_path):
+    for case in defective_files(tmp_path):
+        result = run_cli("meas.keying", tmp_path / case)
+        assert result.returncode == 2, case
+        assert result.stdout == "", case
+        assert result.stderr.startswith("error: ") and "keying.txt" in result.stderr, case
+
+
+def test_missing_column_fails(tmp_path):
+    time, rf_out, data = keying_record()
+    write_record(tmp_path / "keying.txt", time, {"v(rf_out)": rf_out, "v(data)": data})
+    result = run_cli("meas.keying", tmp_path)
+    assert result.returncode == 2
+    assert "keying.txt" in result.stderr and "v(xdut.tank_p)" in result.stderr
+
+
+def test_short_keying_record_fails(tmp_path):
+    time, rf_out, data = keying_record()
+    keep = time < 250e-9
+    write_record(tmp_path / "keying.txt", time[keep], {"v(rf_out)": rf_out[keep], "v(data)": data[keep],
+                                                       "v(xdut.tank_p)": rf_out[keep], "v(xdut.tank_n)": rf_out[keep]})
+    result = run_cli("meas.keying", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "keying.txt" in result.stderr and "data high" in result.stderr
+
+
+def test_short_channel_record_fails(tmp_path):
+    frequencies = [400e6 * 1.016 ** code for code in range(8)]
+    channel_folder(tmp_path, frequencies, [0.25] * 8, frequencies[4])
+    lines = (tmp_path / "channel_code5.txt").read_text().splitlines(keepends=True)
+    (tmp_path / "channel_code5.txt").write_text("".join(lines[:8001]))
+    result = run_cli("meas.channel", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "channel_code5.txt" in result.stderr
+
+
+def test_stream_cli_missing_file(tmp_path):
+    result = run_cli("meas.stream", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert str(tmp_path / "stream.txt") in result.stderr
