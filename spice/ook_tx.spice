@@ -3,7 +3,7 @@ xdriver data on on_b damp vdd vss tx_driver
 xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd vss tx_core
 
 * tank coil, outside the drawn core
-xtank tank_p tank_n coil l=30n q=30
+xtank tank_p tank_n coil l=33n q=30
 
 xmatch tank_p tank_n rf_out vss tx_match
 
