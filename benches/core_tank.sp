@@ -21,7 +21,7 @@ xswitch on on_b vtop vbot vdd 0 tx_switch
 xosc vtop vbot tank_p tank_n vdd 0 tx_osc
 xdamp tank_p tank_n damp 0 tx_damp
 xtrim tank_p tank_n trim0 trim1 trim2 vdd 0 tx_trim
-xcoil tank_p tank_n coil l=30n q=30
+xcoil tank_p tank_n coil l=33n q=30
 xmatch tank_p tank_n rf_out 0 tx_match
 rload rf_out 0 50
 

@@ -18,6 +18,7 @@ xsh2 mid vss sky130_fd_pr__cap_mim_m3_1 w=29.46 l=29.46
 * series coil, q of 30
 xl mid out coil l=20.2n q=30
 
-* balance: equals the net susceptance that the match leaves at in (the dc block's residue)
-xbal bal vss sky130_fd_pr__cap_mim_m3_1 w=16.73 l=16.73
+* balance: the coil cancels the shunt, so tank_n gets only the net capacitance left at in
+* (0.66 pF at tt, mostly the dc block's residue), never the 3.5 pF of the shunt
+xbal bal vss sky130_fd_pr__cap_mim_m3_1 w=18.07 l=18.07
 .ends tx_match

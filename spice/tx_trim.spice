@@ -1,7 +1,9 @@
 .subckt tx_trim tank_p tank_n trim0 trim1 trim2 vdd vss
 
-* fixed load: sets 450 mhz at tt between codes 011 and 100; tank_n carries six more
-* units so that its impedance to vss matches tank_p, which the match loads with 119 ohm
+* fixed load: puts 450 MHz at tt between codes 001 and 010, because the carrier rises
+* about 2% at ss_cold and falls about 4% at ff_hot (the pair's drive, not the mim corner,
+* sets that spread); tank_n carries six more units so that its impedance to vss matches
+* tank_p, which the match loads with 119 ohm
 xfixp0 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xfixp1 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xfixp2 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
@@ -29,7 +31,7 @@ xfixn13 tank_n vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 * inverter: minimum size, it holds a static gate
 xinvn0 en0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvp0 en0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* unit: 10.9 um keeps the largest step at or below 1.8% at every corner
+* unit: 10.4 um keeps the largest step, at ss_cold, at or below 1.8%
 xc0p0 tank_p sw0p sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 xc0n0 tank_n sw0n sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 * switch: 14 um a unit gives the branch a q of about 20 at ss_cold; the drain
