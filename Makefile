@@ -5,11 +5,15 @@ CORNER ?= tt
 
 STIMULUS := tests/cases/prbs7_50mbps.spice tests/cases/prbs7_100mbps.spice
 
-.PHONY: all stream stimulus test meas-test signoff blocks keying channel idle clean
+.PHONY: all deps stream stimulus test meas-test signoff blocks keying channel idle stream100 match plots clean
 
 all: stream
 
-stream: $(STIMULUS)
+# python packages the measurement code and its tests import
+deps:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+stream: deps $(STIMULUS)
 	$(SIGNOFF) sim $(CONFIG) stream --corner $(CORNER) --samples 0
 
 stimulus: $(STIMULUS)
@@ -22,14 +26,14 @@ tests/cases/prbs7_100mbps.spice: meas/prbs.py
 
 test: meas-test signoff
 
-meas-test:
+meas-test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(STIMULUS)
 	$(SIGNOFF) run $(CONFIG)
 
 # single benches at one corner, while designing
-keying channel idle stream100:
+keying channel idle stream100 match:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # block benches of the design review, at tt and ss_cold
@@ -41,6 +45,10 @@ blocks:
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# datasheet plots, from the run folders of the last make signoff
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ook_tx/spec
 
 clean:
 	rm -rf build

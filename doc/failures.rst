@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix.
+
+Driver leakage at ff_hot
+------------------------
+With data held at zero the driver chains drew 7 uA at ff_hot, more than three times the
+idle limit. An off pfet_01v8 at L = 0.15 um leaks about 32 nA per um there. Every PMOS that
+is off while idle now has L = 0.18 um, which gives 0.025 uA and costs about 50 ps on the
+rising data edge only.
+
+Damp tapped from the on_b chain
+-------------------------------
+The first damp output hung off the on_b chain, so damp fell 97 ps after the switches began to
+conduct and the damping switch fought the start-up. damp now has its own three-stage chain
+from the data pin, skewed with strong pull-downs and weak pull-ups, so it falls about 140 ps
+ahead of the switches at ss_cold.
+
+Supply current as a conduction test
+-----------------------------------
+Timing switch conduction from the supply current gave early readings, because gate, well and
+damp-edge displacement currents flow before any channel current. The driver bench now compares
+each switch gate with the gate voltage at which a replica switch passes a tenth of the stack
+current.
+
+Tank imbalance from the match load
+----------------------------------
+The match loads tank_p alone with about 120 ohm, and a balance MIM that evens out capacitance
+does nothing for that resistance, so tank_n swung 1.38 times tank_p at tt. Six more fixed
+units on tank_n than on tank_p bring the ratio to 1.14 at tt. At ff_hot it is still 1.31,
+which the plan's 20% budget does not cover.
+
+Balance MIM sized for the wrong capacitance
+-------------------------------------------
+Sizing the balance MIM equal to the 3.4 pF shunt would have put that capacitance on tank_n
+only, because the match coil cancels the shunt at tank_p. The match bench now reports the net
+capacitance at the match input (0.66 pF at tt, mostly the DC block's residue), and the balance
+MIM equals it.
+
+Trim nodes pumped below ground
+------------------------------
+Open trim switch nodes pulled up to vdd were pumped to -0.55 V when the tank common mode fell
+from about 1.8 V to 1 V at start-up, which forward-biased the switch drains. Each open node is
+now held at its own tank node's DC level through a long 0.42/1 um NMOS.
+
+Damping switch below threshold after the edge
+---------------------------------------------
+At ss_cold the damping switch measures 35 ohm at the stack's DC level (0.74 V), but once the
+switches open the tank settles near 0.85 V and the device is below threshold (334 ohm). It also
+saturates on the 25 to 30 mA of coil current left at the switch edge. Widening it beyond 400 um
+did not shorten the worst decay, so the size stays at 400 um. key_clean is met at every corner,
+with 5.12 ns at tt as the worst.
+
+Pair sized to 24 mS overran the average power
+---------------------------------------------
+The pair sized for 24.9 mS at ss_cold drew 7.5 mA at tt while oscillating and 7.1 mW average
+under PRBS7, against 6 mW, because the self-biased stack carries about ten times its ss_cold
+current at tt. Scaling the pair to 72% (18.4 mS at ss_cold) gives 5.84 mW, and start-up at
+ss_cold still meets the 9 ns limit at 8.6 ns because the tank capacitance was cut at the same
+time (next entry).
+
+Start-up at ss_cold against tank capacitance
+--------------------------------------------
+With the pair at 75% of its first size, a 30 nH coil and the fixed MIM needed to bring the
+carrier back to 450 MHz, the carrier took 9.5 ns to start at ss_cold. The growth rate falls with
+the tank capacitance, so the coil went to 33 nH with less fixed MIM, which gives 8.6 ns with the
+pair at 72%. A 40 nH coil started in 5.8 ns (pair at 75%) but moved the carrier from -6.4% at
+ff_hot to +6.3% at ss_cold, beyond the trim range.
+
+Carrier spread set by the pair's drive
+--------------------------------------
+The carrier rises about 2% at ss_cold and falls about 4% at ff_hot, against the MIM corner,
+which would move it the other way. The pair drives a loaded tank Q of about 5 hard into
+clamping, so the carrier depends on its drive. 450 MHz at tt was therefore placed between
+codes 001 and 010, not between 011 and 100, which leaves codes on the side each corner needs.
+
+Wide nfet_01v8 with no model bin
+--------------------------------
+An nfet_01v8 instance wider than about 1000 um in total found no model bin in ngspice. Wide
+devices are kept below that, with fingers of about 10 um.

@@ -1,0 +1,81 @@
+# powder-beacon: 450 MHz OOK transmitter macro on SKY130
+
+powder-beacon is an on-off-keyed transmitter macro for the image telemetry of a capsule
+endoscope. A current-reuse LC oscillator has no bias of its own and is connected to the supply
+only while the data bit is a one, so a zero costs leakage alone. The carrier reaches 90% of its
+amplitude within 9 ns of a rising data edge, and a data-gated damping switch removes the decay
+tail when the data falls. An L-section with a DC block matches one tank node into a 50 ohm
+antenna. The technique is carried over from a published 0.18 um design (A Novel, High-Speed
+Image Transmitter for Wireless Capsule Endoscopy, Sections 3 and 4) and resized for SKY130.
+
+```
+              +-----------+ on_b   +-------------+  vtop   +---------------------+  tank_p   +-----------+
+              |           |------->| header      |-------->| tx_osc              |---------->| tx_match  |--> rf_out --> 50 ohm
+ data ------->| tx_driver | on     | footer      |  vbot   |  M1 PMOS, M2 NMOS   |  tank_n   | in, bal   |
+              |           |------->| (tx_switch) |-------->| tank coil, tx_trim, |---------->|           |
+              |           | damp                           | tx_damp across the  |           +-----------+
+              |           |------------------------------->| tank                |
+              +-----------+                                +---------------------+
+                                   trim2..trim0 ---------> tx_trim
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/ook_tx.toml` at commit 274ce32, on the
+schematic with junction areas and estimated wire loads. No figure comes from an extracted
+layout, because the core is not drawn yet.
+
+| Row | Limit | Corner | Figure | Source |
+|---|---|---|---|---|
+| stream_tt, PRBS7 at 50 Mb/s | 0 errors | tt | 0 | schematic |
+| stream | 0 errors | every corner | 0 at each | schematic |
+| key_fast, start-up to 90% | at most 9 ns | tt / worst ss_cold | 1.98 / 8.62 ns | schematic |
+| key_clean, decay to -30 dB | at most 6 ns | tt (worst) | 5.12 ns | schematic |
+| key_fast_mismatch, 20 samples | at most 9 ns | tt | 1.99 ns | schematic |
+| key_clean_mismatch, 20 samples | at most 6 ns | tt | 5.19 ns | schematic |
+| reach, output power | at least -6 dBm | ss_hot | +4.15 dBm | schematic |
+| channel, best-code error | at most 1% | tt / worst ff_hot | 0.03 / 0.10% | schematic |
+| trim_step | at most 1.8% | tt / worst ss_cold | 1.45 / 1.74% | schematic |
+| channel_mismatch, 10 samples | at most 1% | tt | 0.08% | schematic |
+| trim_step_mismatch, 10 samples | at most 1.8% | tt | 1.45% | schematic |
+| untrimmed carrier, code 100 | reported | tt (range over corners) | 462.3 MHz (443.9 to 472.0) | schematic |
+| startup_all_codes | 8 codes | every corner | 8 | schematic |
+| average_power, PRBS7 at 50 Mb/s | at most 6 mW | tt | 5.84 mW | schematic |
+| idle_current | at most 2 uA | ff_hot | 0.063 uA | schematic |
+| stream_100 (stretch) | 0 errors | tt | 0 | schematic |
+| reach_typical (stretch) | at least 0 dBm | tt | +5.92 dBm | schematic |
+| model_agreement, model_prbs15 | | tt | not built | model |
+| logic_bench, logic_reset, flow rows | | | not built | logic |
+
+The rows still open are listed in `signoff/pending`, which CI prints. The datasheet is
+doc/datasheet.rst, the design review doc/design_review.rst and the design failure notes
+doc/failures.rst.
+
+## Tools
+
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest,
+GNU make, and `signoff`, the sign-off command installed on the machine. Only the last line of
+`signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: the PRBS7 stream at 50 Mb/s at tt, printing errors and average power |
+| `make test` | what CI runs: the measurement tests, then `signoff run signoff/ook_tx.toml` whole |
+| `make blocks` | the block benches of the design review at tt and ss_cold |
+| `make keying CORNER=ss_cold` | one macro bench at one corner (also channel, idle, stream100, match) |
+| `make stimulus` | regenerates the PRBS7 sources in tests/cases |
+| `make plots` | redraws the datasheet plots from the last `make signoff` |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file: tx_driver, tx_switch, tx_osc, tx_damp, tx_trim, tx_match, coil, tx_core, ook_tx |
+| benches/ | ngspice decks of the macro and of the blocks |
+| meas/ | envelope, carrier frequency, slicer and PRBS generator, in Python with numpy |
+| signoff/ | the configuration, the locked limits copied from the specification, and the pending list |
+| tests/ | measurement tests; tests/cases holds the generated PRBS7 sources |
+| doc/ | datasheet, design review, failure notes and plots |
