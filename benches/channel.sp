@@ -1,28 +1,8 @@
 channel: carrier at each trim code, then code 100 again
-.include spice/ook_tx.spice
-.include spice/tx_core.spice
-.include spice/coil.spice
-.include spice/tx_driver.spice
-.include spice/tx_switch.spice
-.include spice/tx_osc.spice
-.include spice/tx_damp.spice
-.include spice/tx_trim.spice
-.include spice/tx_match.spice
-
-vdd vdd 0 {vdd}
+.include benches/macro_fixture.spice
 
 vdata data_src 0 pwl(0 0 10n 0 10.1n {vdd})
-rdata data_src data 1k
 
-vtrim2 trim2_src 0 0
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
-
-xdut data trim2 trim1 trim0 rf_out vdd 0 ook_tx
-rload rf_out 0 50
 .csparam supply={vdd}
 
 .control
