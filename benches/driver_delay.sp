@@ -2,6 +2,8 @@ driver delay, skew and damping order into one switch pair and the damping gate
 
 .include spice/tx_driver.spice
 .include spice/tx_switch.spice
+.include spice/tx_osc.spice
+.include spice/tx_damp.spice
 
 * separate supplies, so the driver and the stack currents can be read apart
 vdriver vdd_driver 0 {vdd}
@@ -14,12 +16,11 @@ rdata data_source data 1k
 xdut data on on_b damp vdd_driver 0 tx_driver
 xswitch on on_b vtop vbot vdd_stack 0 tx_switch
 
-* the oscillator pair in dc, a self-biased inverter drawing about 0.6 mA at ss_cold and 5 mA at tt
-xpair_p mid mid vtop vdd_stack sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-xpair_n mid mid vbot 0 sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* the oscillator pair in dc, its tank nodes joined as the coil joins them
+xpair vtop vbot mid mid vdd_stack 0 tx_osc
 
-* damping switch gate, 200 um with its channel at the tank common mode
-xdamp mid damp mid 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* damping switch with its channel at the tank common mode
+xdamp mid mid damp 0 tx_damp
 
 * replica switch for the gate voltages at which each switch starts to conduct
 vreplica_supply vdd_replica 0 {vdd}
