@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
 the worst corner. Findings 1 to 10 come from that review and cases A to C from a second reading
 of the plan. Every figure below names its run. "signoff run" is
 ``signoff run signoff/ook_tx.toml`` at commit 274ce32, and "make blocks" is the block benches
-at the same commit, both on the schematic with estimated wire loads. No layout exists yet, so no
+at commit e3608bd (the circuits are the same at both), all on the schematic with estimated wire loads. No layout exists yet, so no
 finding is closed on an extracted core.
 
 .. list-table::
@@ -169,12 +169,20 @@ Block benches
      - 334
    * - driver_delay
      - worst data to switch gate delay (ns)
-     - 0.289
+     - 0.288
      - 0.392
    * - driver_delay
      - skew of on to on_b (ps)
-     - 20.7
-     - 20.1
+     - 21.1
+     - 20.0
+   * - driver_delay
+     - damp falls ahead of the first switch conducting (ps)
+     - 81
+     - 120
+   * - driver_delay
+     - damp rises after the last switch opens (ps)
+     - 29
+     - 62
    * - core_tank
      - switch edge to 90% at tank_p (ns)
      - 0.80
