@@ -14,7 +14,7 @@ Damp tapped from the on_b chain
 -------------------------------
 The first damp output hung off the on_b chain, so damp fell 97 ps after the switches began to
 conduct and the damping switch fought the start-up. damp now has its own three-stage chain
-from the data pin, skewed with strong pull-downs and weak pull-ups, so it falls about 140 ps
+from the data pin, skewed with strong pull-downs and weak pull-ups, so it falls about 120 ps
 ahead of the switches at ss_cold.
 
 Supply current as a conduction test
