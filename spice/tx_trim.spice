@@ -3,7 +3,7 @@
 * fixed load: puts 450 MHz at tt between codes 001 and 010, because the carrier rises
 * about 2% at ss_cold and falls about 4% at ff_hot (the pair's drive, not the mim corner,
 * sets that spread); tank_n carries six more units so that its impedance to vss matches
-* tank_p, which the match loads with 119 ohm
+* tank_p, which the match loads with about 120 ohm
 xfixp0 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xfixp1 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xfixp2 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
