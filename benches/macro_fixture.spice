@@ -8,6 +8,7 @@
 .include spice/tx_osc.spice
 .include spice/tx_damp.spice
 .include spice/tx_trim.spice
+.include spice/tx_kick.spice
 .include spice/tx_match.spice
 
 vdd vdd 0 {vdd}
