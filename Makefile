@@ -5,7 +5,7 @@ CORNER ?= tt
 
 STIMULUS := tests/cases/prbs7_50mbps.spice tests/cases/prbs7_100mbps.spice
 
-.PHONY: all deps stream stimulus test meas-test signoff blocks keying channel idle stream100 match plots clean
+.PHONY: all deps stream stimulus test meas-test signoff blocks keying channel idle stream100 match crossings plots clean
 
 all: stream
 
@@ -45,6 +45,16 @@ blocks:
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# keying and channel at the crossings of the supply, temperature and passive ranges,
+# and idle at the hot ones; outside ci, recorded in the datasheet
+CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high,tt_low_supply,tt_high_supply
+HOT_CROSSINGS := ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high
+JOBS ?= 4
+
+crossings: $(STIMULUS)
+	$(SIGNOFF) sim benches/crossings.toml keying channel --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run
+	$(SIGNOFF) sim benches/crossings.toml idle --corner $(HOT_CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/idle
 
 # datasheet plots, from the run folders of the last make signoff
 plots:
