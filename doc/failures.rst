@@ -49,8 +49,9 @@ Damping switch below threshold after the edge
 At ss_cold the damping switch measures 35 ohm at the stack's DC level (0.74 V), but once the
 switches open the tank settles near 0.85 V and the device is below threshold (334 ohm). It also
 saturates on the 25 to 30 mA of coil current left at the switch edge. Widening it beyond 400 um
-did not shorten the worst decay, so the size stays at 400 um. key_clean is met at every corner,
-with 5.12 ns at tt as the worst.
+did not shorten the worst decay, so the first cut kept 400 um, with 5.12 ns at tt as the worst
+decay. The switch turned out to be too wide rather than too narrow (Damping switch too wide,
+below).
 
 Pair sized to 24 mS overran the average power
 ---------------------------------------------
@@ -79,3 +80,36 @@ Wide nfet_01v8 with no model bin
 --------------------------------
 An nfet_01v8 instance wider than about 1000 um in total found no model bin in ngspice. Wide
 devices are kept below that, with fingers of about 10 um.
+
+Start-up at the trimmed code
+----------------------------
+The keying deck held code 100, but channel trims ss_cold to code 001, which carries three more
+trim units a side. At code 001 the carrier took 10.48 ns to start at ss_cold, against 9 ns. The
+supply edge gives the tank a kick of only 3 to 5% of its settled amplitude there, about the
+0.6 mA current step times sqrt(L/C), and the loop grows at about 0.35 per ns. Three attempts
+were made, each measured with ``signoff sim`` on the schematic at the best code of each corner:
+
+1. Three fixed MIM units a side were moved from vss to the switch gates (tx_kick), so the gate
+   edges step tank_p up and tank_n down by about a quarter of the amplitude. Start-up at
+   ss_cold and code 001 fell to 4.15 ns, but average power at tt rose to 5.99 mW against 6.
+2. The pair was scaled to 75% (302 and 102 um), the coil raised to 38 nH to bring the carrier
+   back down, and the trim units cut from 10.4 to 9.7 um. Start-up at ss_cold (code 011) was
+   4.37 ns and average power at tt 5.19 mW, but the decay reached 5.39 ns at ss_cold and code
+   100.
+3. The damping switch was cut from 400 to 40 um (next entry) and the coil raised to 39 nH.
+   Start-up is 4.26 ns at ss_cold (code 011), decay at most 4.75 ns (ff_hot, code 101), and
+   average power at tt 5.21 mW.
+
+Five kick units lengthened the decay
+------------------------------------
+Five kick units a side started the carrier in 3.16 ns at ss_cold, a nanosecond faster than
+three, but the kick is reversed on the falling edge, and the decay at tt grew from 3.98 to
+5.09 ns. Three units a side were kept.
+
+Damping switch too wide
+-----------------------
+The 400 um damping switch is about 6 ohm at tt, far below the 50 ohm that critically damps the
+tank. It held the coil current in a near short with an L/R of about 6 ns, so the tank voltage
+fell to -28 dB and then rose again to -19 dB before the match had rung down. At 40 um (60 ohm
+at tt) the worst decay over the corners fell from 5.39 to 4.41 ns at code 100, and the smaller
+switch also takes about 0.3 pF off each tank node.
