@@ -1,4 +1,4 @@
-keying: two long ones around a single zero bit, code 100
+keying: two long ones around a single zero bit, at the trim code nearest 450 MHz
 .include benches/macro_fixture.spice
 
 * zeros from the operating point, 150 ns one, one zero bit, 150 ns one, 100 ns of zeros
@@ -6,11 +6,17 @@ vdata data_src 0 pwl(0 0 20n 0 20.1n {vdd} 170n {vdd} 170.1n 0 190n 0 190.1n {vd
 
 .control
 save v(rf_out) v(data) v(xdut.tank_p) v(xdut.tank_n)
++ v(xdut.xcore.vtop) v(xdut.xcore.vbot) v(xdut.on) v(xdut.on_b) v(xdut.damp) v(vdd)
+* trim to the code nearest 450 MHz
+source benches/trim_sweep.ctl
+
 tran 10p 440n
 linearize v(rf_out) v(data) v(xdut.tank_p) v(xdut.tank_n)
++ v(xdut.xcore.vtop) v(xdut.xcore.vbot) v(xdut.on) v(xdut.on_b) v(xdut.damp) v(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata keying.txt v(rf_out) v(data) v(xdut.tank_p) v(xdut.tank_n)
++ v(xdut.xcore.vtop) v(xdut.xcore.vbot) v(xdut.on) v(xdut.on_b) v(xdut.damp) v(vdd)
 .endc
 .end
