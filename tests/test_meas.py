@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.channel import best_code, channel_figures, largest_step  # noqa: E402
+from meas.device_voltage import DEVICES, device_peaks, worst_device  # noqa: E402
 from meas.envelope import carrier_frequency, envelope  # noqa: E402
 from meas.keying import keying_figures, measure_keying, power_dbm  # noqa: E402
 from meas.prbs import prbs7, prbs15  # noqa: E402
@@ -173,19 +174,117 @@ def test_keying_reports_worse_edge_in_either_order(slow):
     assert printed["t_off_ns"] == max(printed["t_off_first_ns"], printed["t_off_second_ns"])
 
 
+def core_columns(time, rf_out, data):
+    """Core nets around a keyed tank, the supply switches and the damping gate following data."""
+    return {"v(xdut.tank_p)": 0.9 + 0.4 * rf_out, "v(xdut.tank_n)": 0.9 - 1.2 * rf_out,
+            "v(xdut.xcore.vtop)": np.full_like(time, 1.75), "v(xdut.xcore.vbot)": np.full_like(time, 0.05),
+            "v(xdut.on)": data, "v(xdut.on_b)": VDD - data, "v(xdut.damp)": VDD - data,
+            "v(vdd)": np.full_like(time, VDD)}
+
+
 def test_keying_cli(tmp_path):
     time, rf_out, data = keying_record()
-    write_record(tmp_path / "keying.txt", time, {"v(rf_out)": rf_out, "v(data)": data,
-                                                 "v(xdut.tank_p)": 0.9 + 0.4 * rf_out,
-                                                 "v(xdut.tank_n)": 0.9 - 1.2 * rf_out})
+    write_record(tmp_path / "keying.txt", time,
+                 {"v(rf_out)": rf_out, "v(data)": data, **core_columns(time, rf_out, data)})
     result = run_cli("meas.keying", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert list(printed) == ["t_on_ns", "t_off_ns", "pout_dbm", "amp_tank_p_v", "amp_tank_n_v",
-                             "t_on_first_ns", "t_on_second_ns", "t_off_first_ns", "t_off_second_ns"]
+                             "t_on_first_ns", "t_on_second_ns", "t_off_first_ns", "t_off_second_ns",
+                             "v_device_peak_v", "v_m1_peak_v", "v_m2_peak_v", "v_damp_peak_v",
+                             "v_header_peak_v", "v_footer_peak_v"]
     assert printed["pout_dbm"] == pytest.approx(power_dbm(AMPLITUDE), abs=0.1)
     assert printed["amp_tank_p_v"] == pytest.approx(0.4 * AMPLITUDE, rel=0.01)
     assert printed["amp_tank_n_v"] == pytest.approx(1.2 * AMPLITUDE, rel=0.01)
+
+    # tank_n's trough against the body of M1 at vdd
+    assert printed["v_m1_peak_v"] == pytest.approx(VDD - 0.9 + 1.2 * AMPLITUDE, abs=1e-3)
+    assert printed["v_device_peak_v"] == pytest.approx(VDD, abs=1e-3)
+    assert "largest device voltage" in result.stderr
+
+
+# device voltage
+
+def tank_nets(swing=1.2, samples=2001):
+    phase = np.linspace(0, 4 * np.pi, samples)
+    return {"tank_p": 0.9 + swing * np.sin(phase), "tank_n": 0.9 - swing * np.sin(phase),
+            "vtop": np.full(samples, 1.75), "vbot": np.full(samples, 0.05), "on": np.full(samples, VDD),
+            "on_b": np.zeros(samples), "damp": np.zeros(samples), "vdd": np.full(samples, VDD)}
+
+
+def test_device_peaks_known_answer():
+    peaks = device_peaks(tank_nets())
+    assert peaks["m1"][0] == pytest.approx(2.4, abs=1e-3)
+    assert peaks["m1"][1] == ("gate", "drain")
+    assert peaks["m2"][0] == pytest.approx(2.4, abs=1e-3)
+    assert peaks["damp"][0] == pytest.approx(2.4, abs=1e-3)
+    assert peaks["damp"][1] == ("drain", "source")
+    assert peaks["header"][0] == pytest.approx(VDD, abs=1e-9)
+    assert peaks["footer"][0] == pytest.approx(VDD, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_device_peak_takes_either_polarity(sign):
+    samples = 1000
+    drain = np.where(np.arange(samples) < samples // 2, 1.0, -2.5) * sign
+    nets = {"g": np.zeros(samples), "d": drain, "s": np.zeros(samples), "b": np.zeros(samples)}
+    device = {"x": {"gate": "g", "drain": "d", "source": "s", "body": "b"}}
+    peak, pair = device_peaks(nets, device)["x"]
+    assert peak == pytest.approx(2.5)
+    assert pair == ("gate", "drain")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_device_and_pair_in_either_order(order):
+    samples = 1000
+    nets = {"low": np.zeros(samples), "one": np.full(samples, 1.5), "two": np.full(samples, 2.2)}
+    devices = {"small": {"gate": "one", "drain": "low", "source": "low", "body": "low"},
+               "large": {"gate": "low", "drain": "low", "source": "low", "body": "two"}}
+    devices = dict(list(devices.items())[::order])
+    peaks = device_peaks(nets, devices)
+    assert peaks["small"] == (pytest.approx(1.5), ("gate", "drain"))
+    assert peaks["large"] == (pytest.approx(2.2), ("gate", "body"))
+    device, peak, pair = worst_device(peaks)
+    assert (device, pair) == ("large", ("gate", "body"))
+    assert peak == pytest.approx(2.2)
+
+
+def test_ground_is_vss_unless_given():
+    nets = tank_nets()
+    assert device_peaks(nets)["footer"][0] == pytest.approx(VDD)
+    nets["vss"] = np.full(2001, -0.5)
+    assert device_peaks(nets)["footer"][0] == pytest.approx(VDD + 0.5)
+
+
+@pytest.mark.parametrize("defect", ["missing", "short", "nan", "empty"])
+def test_device_peaks_bad_input_fails(defect):
+    nets = tank_nets()
+    if defect == "missing":
+        del nets["vbot"]
+    elif defect == "short":
+        nets["damp"] = nets["damp"][:-1]
+    elif defect == "nan":
+        nets["on"][10] = np.nan
+    else:
+        nets = {name: voltage[:0] for name, voltage in nets.items()}
+    with pytest.raises(MeasureError):
+        device_peaks(nets)
+
+
+def test_device_without_terminal_fails():
+    devices = dict(DEVICES, extra={"gate": "on", "drain": "vtop", "source": "vdd"})
+    with pytest.raises(MeasureError, match="body"):
+        device_peaks(tank_nets(), devices)
+
+
+def test_keying_cli_without_core_net_fails(tmp_path):
+    time, rf_out, data = keying_record()
+    columns = core_columns(time, rf_out, data)
+    del columns["v(xdut.xcore.vbot)"]
+    write_record(tmp_path / "keying.txt", time, {"v(rf_out)": rf_out, "v(data)": data, **columns})
+    result = run_cli("meas.keying", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "keying.txt" in result.stderr and "v(xdut.xcore.vbot)" in result.stderr
 
 
 # slicer and stream
