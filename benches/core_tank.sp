@@ -1,4 +1,5 @@
 core tank: carrier per trim code, amplitudes, start-up and decay
+.include spice/tx_driver.spice
 .include spice/tx_switch.spice
 .include spice/tx_osc.spice
 .include spice/tx_damp.spice
@@ -8,10 +9,13 @@ core tank: carrier per trim code, amplitudes, start-up and decay
 
 vdd vdd 0 {vdd}
 
-* ideal stand-in for the driver, 100 ps edges: on from 2 ns to 52 ns
-von on 0 pwl(0 0 2n 0 2.1n {vdd} 52n {vdd} 52.1n 0)
-vonb on_b 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 52n 0 52.1n {vdd})
-vdamp damp 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 52n 0 52.1n {vdd})
+* the driver has a supply of its own, so i(vdd) stays the current of the core
+vdriver vdd_driver 0 {vdd}
+
+* data pin behind 1 kohm, 100 ps edges: one from 2 ns to 52 ns
+vdata data_source 0 pwl(0 0 2n 0 2.1n {vdd} 52n {vdd} 52.1n 0)
+rdata data_source data 1k
+xdriver data on on_b damp vdd_driver 0 tx_driver
 
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
@@ -26,12 +30,16 @@ xmatch tank_p tank_n rf_out 0 tx_match
 rload rf_out 0 50
 
 * estimated wire loads of the top level
+cw_data data 0 10f
+cw_on on 0 50f
+cw_on_b on_b 0 50f
+cw_damp damp 0 30f
 cw_tank_p tank_p 0 60f
 cw_tank_n tank_n 0 60f
 cw_vtop vtop 0 30f
 cw_vbot vbot 0 30f
 
-.save v(vdd) v(tank_p) v(tank_n) v(rf_out) i(vdd)
+.save v(vdd) v(tank_p) v(tank_n) v(rf_out) i(vdd) v(on) v(on_b)
 
 .control
 op
@@ -53,7 +61,7 @@ foreach run 0 1 2 3 4 5 6 7 8
   tran 5p 62n 0 5p
 
   * carrier from rising zero crossings of the tank difference, 20 ns to 50 ns
-  linearize v(tank_p) v(tank_n) v(rf_out) i(vdd)
+  linearize v(tank_p) v(tank_n) v(rf_out) i(vdd) v(on) v(on_b)
   let len = length(time)
   let dt = time[1] - time[0]
   let vd = v(tank_p) - v(tank_n)
@@ -75,6 +83,21 @@ foreach run 0 1 2 3 4 5 6 7 8
   end
 
   if $run = 4
+    * switch edges: midway between the on and on_b crossings of half supply
+    let half = $supply / 2
+    let a0 = v(on)[0, len - 2] - half
+    let a1 = v(on)[1, len - 1] - half
+    let b0 = v(on_b)[0, len - 2] - half
+    let b1 = v(on_b)[1, len - 1] - half
+    let on_up = (a0 lt 0) * (a1 ge 0)
+    let on_down = (a0 ge 0) * (a1 lt 0)
+    let onb_up = (b0 lt 0) * (b1 ge 0)
+    let onb_down = (b0 ge 0) * (b1 lt 0)
+    let ta = t0 - dt * a0 / (a1 - a0 + 1 - on_up - on_down)
+    let tb = t0 - dt * b0 / (b1 - b0 + 1 - onb_up - onb_down)
+    let t_close = (vecmin(on_up * ta + (1 - on_up)) + vecmin(onb_down * tb + (1 - onb_down))) / 2
+    let t_open = (vecmin(on_down * ta + (1 - on_down)) + vecmin(onb_up * tb + (1 - onb_up))) / 2
+
     * current over whole carrier periods
     let charge = integ(i(vdd))
     let k1 = floor(tfirst / dt + 0.5)
@@ -108,26 +131,26 @@ foreach run 0 1 2 3 4 5 6 7 8
     echo "amp_ratio_n_p = $&ratio"
     echo "amp_out_v = $&amp_out"
 
-    * start: first envelope at 90% after the switch edge at 2.05 ns
-    let k = floor((2.05n - per / 2) / dt)
+    * start: first envelope at 90% after the switches close
+    let k = floor((t_close - per / 2) / dt)
     while env_p[k] lt 0.9 * amp_p
       let k = k + 1
     end
-    let t_start_ns = (tmid[k] - 2.05n) * 1e9
+    let t_start_ns = (tmid[k] - t_close) * 1e9
     echo "t_start_ns = $&t_start_ns"
 
-    * decay: last envelope above -30 dB after the switches open at 52.05 ns
+    * decay: last envelope above -30 dB after the switches open
     let k = length(tmid) - 1
     while env_p[k] lt amp_p / 31.6
       let k = k - 1
     end
-    let t_decay_ns = (tmid[k] - 52.05n) * 1e9
+    let t_decay_ns = (tmid[k] - t_open) * 1e9
     echo "t_decay_tank_ns = $&t_decay_ns"
     let k = length(tmid) - 1
     while env_out[k] lt amp_out / 31.6
       let k = k - 1
     end
-    let t_decay_ns = (tmid[k] - 52.05n) * 1e9
+    let t_decay_ns = (tmid[k] - t_open) * 1e9
     echo "t_decay_out_ns = $&t_decay_ns"
   end
 end
