@@ -4,6 +4,8 @@ core tank: carrier per trim code, amplitudes, start-up and decay
 .include spice/tx_osc.spice
 .include spice/tx_damp.spice
 .include spice/tx_trim.spice
+.include spice/tx_kick.spice
+.include spice/tx_core.spice
 .include spice/coil.spice
 .include spice/tx_match.spice
 
@@ -21,11 +23,8 @@ vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
-xswitch on on_b vtop vbot vdd 0 tx_switch
-xosc vtop vbot tank_p tank_n vdd 0 tx_osc
-xdamp tank_p tank_n damp 0 tx_damp
-xtrim tank_p tank_n trim0 trim1 trim2 vdd 0 tx_trim
-xcoil tank_p tank_n coil l=33n q=30
+xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd 0 tx_core
+xcoil tank_p tank_n coil l=39n q=30
 xmatch tank_p tank_n rf_out 0 tx_match
 rload rf_out 0 50
 
@@ -36,8 +35,6 @@ cw_on_b on_b 0 50f
 cw_damp damp 0 30f
 cw_tank_p tank_p 0 60f
 cw_tank_n tank_n 0 60f
-cw_vtop vtop 0 30f
-cw_vbot vbot 0 30f
 
 .save v(vdd) v(tank_p) v(tank_n) v(rf_out) i(vdd) v(on) v(on_b)
 
