@@ -4,6 +4,8 @@ driver delay, skew and damping order into one switch pair and the damping gate
 .include spice/tx_switch.spice
 .include spice/tx_osc.spice
 .include spice/tx_damp.spice
+.include spice/tx_kick.spice
+.include spice/tx_trim.spice
 
 * separate supplies, so the driver and the stack currents can be read apart
 vdriver vdd_driver 0 {vdd}
@@ -21,6 +23,13 @@ xpair vtop vbot mid mid vdd_stack 0 tx_osc
 
 * damping switch with its channel at the tank common mode
 xdamp mid mid damp 0 tx_damp
+
+* the kick units on both switch gates, and the tank capacitance behind them at code 011
+xkick on on_b mid mid tx_kick
+xtrim mid mid trim0 trim1 trim2 vdd_stack 0 tx_trim
+vtrim2 trim2 0 0
+vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 {vdd}
 
 * replica switch for the gate voltages at which each switch starts to conduct
 vreplica_supply vdd_replica 0 {vdd}
