@@ -48,7 +48,7 @@ blocks:
 
 # keying and channel at the crossings of the supply, temperature and passive ranges,
 # and idle at the hot ones; outside ci, recorded in the datasheet
-CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high,tt_low_supply,tt_high_supply
+CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high,tt_low_supply,tt_high_supply,ss_cold_high_supply,ff_cold_high_supply
 HOT_CROSSINGS := ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high
 JOBS ?= 4
 
