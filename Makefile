@@ -2,10 +2,12 @@ CONFIG := signoff/ook_tx.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
+MAGIC ?= magic
+KLAYOUT ?= klayout
 
 STIMULUS := tests/cases/prbs7_50mbps.spice tests/cases/prbs7_100mbps.spice
 
-.PHONY: all deps stream stimulus test meas-test signoff blocks keying channel idle stream100 match plots clean
+.PHONY: all deps stream stimulus test meas-test signoff gds layout-plot blocks keying channel idle stream100 match plots clean
 
 all: stream
 
@@ -29,8 +31,23 @@ test: meas-test signoff
 meas-test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STIMULUS)
-	$(SIGNOFF) run $(CONFIG)
+signoff: $(STIMULUS) gds
+	status=0; for config in signoff/tx_core.toml $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# the drawn core, from the kit's Magic generators
+gds: build/gds/tx_core.gds
+
+build/gds/tx_core.gds: layout/tx_core.tcl
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tx_core.tcl < /dev/null > build/gds/tx_core.log 2>&1
+	test -s $@ || { tail -20 build/gds/tx_core.log; exit 1; }
+
+# its picture for the datasheet
+layout-plot: doc/tx_core_layout.png
+
+doc/tx_core_layout.png: build/gds/tx_core.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/tx_core.gds -rd png=$@
 
 # single benches at one corner, while designing
 keying channel idle stream100 match:

@@ -3,8 +3,4 @@ xswitch on on_b vtop vbot vdd vss tx_switch
 xosc vtop vbot tank_p tank_n vdd vss tx_osc
 xdamp tank_p tank_n damp vss tx_damp
 xtrim tank_p tank_n trim0 trim1 trim2 vdd vss tx_trim
-
-* estimated wire loads, removed when the core is extracted
-cw_vtop vtop vss 30f
-cw_vbot vbot vss 30f
 .ends tx_core

@@ -53,17 +53,19 @@ doc/failures.rst.
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest,
-GNU make, and `signoff`, the sign-off command installed on the machine. Only the last line of
-`signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on
-the pending list.
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Magic and KLayout for the drawn
+core, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on
+the machine. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | the main job: the PRBS7 stream at 50 Mb/s at tt, printing errors and average power |
-| `make test` | what CI runs: the measurement tests, then `signoff run signoff/ook_tx.toml` whole |
+| `make test` | what CI runs: the measurement tests, then the core's GDS and `signoff run` whole on signoff/tx_core.toml and signoff/ook_tx.toml |
+| `make gds` | draws the core with Magic from layout/tx_core.tcl into build/gds/tx_core.gds |
+| `make layout-plot` | redraws doc/tx_core_layout.png from that GDS |
 | `make blocks` | the block benches of the design review at tt and ss_cold |
 | `make keying CORNER=ss_cold` | one macro bench at one corner (also channel, idle, stream100, match) |
 | `make stimulus` | regenerates the PRBS7 sources in tests/cases |
@@ -74,8 +76,9 @@ the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: tx_driver, tx_switch, tx_osc, tx_damp, tx_trim, tx_match, coil, tx_core, ook_tx |
+| layout/ | the Magic script that draws the core, its plot, and its wiring resistance budget (layout/rbudget.py) |
 | benches/ | ngspice decks of the macro and of the blocks |
 | meas/ | envelope, carrier frequency, slicer and PRBS generator, in Python with numpy |
-| signoff/ | the configuration, the locked limits copied from the specification, and the pending list |
+| signoff/ | the configurations (macro, drawn core), the locked limits copied from the specification, and the pending list |
 | tests/ | measurement tests; tests/cases holds the generated PRBS7 sources |
 | doc/ | datasheet, design review, failure notes and plots |
