@@ -79,3 +79,16 @@ Wide nfet_01v8 with no model bin
 --------------------------------
 An nfet_01v8 instance wider than about 1000 um in total found no model bin in ngspice. Wide
 devices are kept below that, with fingers of about 10 um.
+
+Start-up at ss_cold on the extracted core
+-----------------------------------------
+With the core drawn and extracted (capacitance only), keying at code 100 starts in 10.26 ns at
+ss_cold against 8.62 ns on the schematic, and the carrier falls about 4% (442.7 MHz untrimmed at
+tt), so channel misses at ff_hot (2.3% at code 111). The drawn tank carries 0.25 pF (tank_p) and
+0.35 pF (tank_n) to vss and 0.10 pF across it: about 12.5 fF of metal4-to-metal3 fringe per
+fixed MIM unit, the rails, and the interleaved finger metal of the damping switch (most of the
+0.10 pF) and of the pair. On the extracted netlist at ss_cold, dropping the 0.10 pF across the
+tank gives 9.32 ns and dropping every tank capacitance 8.74 ns; one fixed unit fewer on each
+side gives 10.0 ns. The layout now keeps the vss band out from under the rails and narrows the
+rails beside the bank (0.04 ns together); the rest waits for the sizes to be re-tuned against
+the extracted core, and the rows stand in signoff/pending.
