@@ -14,6 +14,7 @@ OFF_RATIO = 10 ** (30 / 20)
 LOAD_OHMS = 50.0
 # below this the oscillator has not started, and t_on would be timed on numerical noise
 MINIMUM_AMPLITUDE = 0.01
+PULSES = 4
 
 # record columns of the core's nets other than the tank, which have options of their own
 CORE_COLUMNS = {"vtop": "v(xdut.xcore.vtop)", "vbot": "v(xdut.xcore.vbot)", "on": "v(xdut.on)",
@@ -95,18 +96,18 @@ def device_note(peaks):
 
 
 def keying_figures(bursts, tanks):
-    first, second = bursts
-    return [
-        ("t_on_ns", max(first["t_on"], second["t_on"]) * 1e9),
-        ("t_off_ns", max(first["t_off"], second["t_off"]) * 1e9),
-        ("pout_dbm", power_dbm(first["amplitude"])),
+    figures = [
+        ("t_on_ns", max(burst["t_on"] for burst in bursts) * 1e9),
+        ("t_off_ns", max(burst["t_off"] for burst in bursts) * 1e9),
+        ("pout_dbm", power_dbm(bursts[0]["amplitude"])),
         ("amp_tank_p_v", tanks["p"]),
         ("amp_tank_n_v", tanks["n"]),
-        ("t_on_first_ns", first["t_on"] * 1e9),
-        ("t_on_second_ns", second["t_on"] * 1e9),
-        ("t_off_first_ns", first["t_off"] * 1e9),
-        ("t_off_second_ns", second["t_off"] * 1e9),
     ]
+    for number, burst in enumerate(bursts, start=1):
+        figures.append((f"t_on_{number}_ns", burst["t_on"] * 1e9))
+    for number, burst in enumerate(bursts, start=1):
+        figures.append((f"t_off_{number}_ns", burst["t_off"] * 1e9))
+    return figures
 
 
 def main(argv=None):
@@ -125,8 +126,8 @@ def main(argv=None):
             _, bursts, tanks = measure_keying(wave.time, rf_out, data, {"p": tank_p, "n": tank_n})
         except MeasureError as error:
             raise wave.error(error) from None
-        if len(bursts) != 2:
-            raise wave.error(f"{len(bursts)} data pulses where the keying stimulus has 2")
+        if len(bursts) != PULSES:
+            raise wave.error(f"{len(bursts)} data pulses where the keying stimulus has {PULSES}")
 
         columns = dict(CORE_COLUMNS, tank_p=options.tank_p, tank_n=options.tank_n)
         nets = {net: wave.column(column) for net, column in columns.items()}

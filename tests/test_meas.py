@@ -59,8 +59,11 @@ def carrier(time, amplitude, frequency=CARRIER, phase=0.4):
     return amplitude * np.cos(2 * np.pi * frequency * time + phase)
 
 
-def keying_record(rise_taus=(3e-9, 3e-9), fall_taus=(1.2e-9, 1.2e-9), stop=440e-9):
-    pulses = [(20e-9, 170e-9), (190e-9, 340e-9)]
+KEYING_PULSES = [(20e-9, 170e-9), (190e-9, 340e-9), (360e-9, 399.45e-9), (420e-9, 460.55e-9)]
+
+
+def keying_record(rise_taus=(3e-9,) * 4, fall_taus=(1.2e-9,) * 4, stop=560e-9):
+    pulses = KEYING_PULSES
     time = grid(stop)
     segments = []
     for (rise, fall), rise_tau, fall_tau in zip(pulses, rise_taus, fall_taus):
@@ -127,7 +130,7 @@ def test_keying_known_answers():
     time, rf_out, data = keying_record()
     frequency, bursts, tanks = measure_keying(time, rf_out, data, {"p": 0.5 * rf_out + 0.9})
     assert abs(frequency / CARRIER - 1) < 2e-4
-    assert len(bursts) == 2
+    assert len(bursts) == 4
     for burst in bursts:
         assert burst["amplitude"] == pytest.approx(AMPLITUDE, rel=0.01)
         assert burst["t_on"] == pytest.approx(expected_t_on(3e-9), abs=0.25e-9)
@@ -144,23 +147,23 @@ def test_burst_after_single_zero_bit_is_not_counted_into_t_off():
 
 
 def test_envelope_above_level_at_next_edge_fails():
-    time, rf_out, data = keying_record(fall_taus=(8e-9, 1.2e-9))
+    time, rf_out, data = keying_record(fall_taus=(8e-9, 1.2e-9, 1.2e-9, 1.2e-9))
     with pytest.raises(MeasureError, match="still above"):
         measure_keying(time, rf_out, data)
 
 
 def test_record_ending_during_decay_fails():
-    time, rf_out, data = keying_record(fall_taus=(1.2e-9, 8e-9), stop=345e-9)
+    time, rf_out, data = keying_record(fall_taus=(1.2e-9, 1.2e-9, 1.2e-9, 8e-9), stop=465e-9)
     with pytest.raises(MeasureError, match="still above"):
         measure_keying(time, rf_out, data)
 
 
-@pytest.mark.parametrize("slow", [0, 1])
+@pytest.mark.parametrize("slow", [0, 3])
 def test_keying_reports_worse_edge_in_either_order(slow):
-    rise_taus = [2e-9, 2e-9]
-    fall_taus = [1.0e-9, 1.0e-9]
+    rise_taus = [2e-9] * 4
+    fall_taus = [1.0e-9] * 4
     rise_taus[slow] = 3.5e-9
-    fall_taus[1 - slow] = 1.5e-9
+    fall_taus[3 - slow] = 1.5e-9
     time, rf_out, data = keying_record(tuple(rise_taus), tuple(fall_taus))
     _, bursts, _ = measure_keying(time, rf_out, data)
     for burst, rise_tau, fall_tau in zip(bursts, rise_taus, fall_taus):
@@ -170,8 +173,8 @@ def test_keying_reports_worse_edge_in_either_order(slow):
     printed = dict(keying_figures(bursts, {"p": 0.1, "n": 0.2}))
     assert printed["t_on_ns"] == pytest.approx(expected_t_on(3.5e-9) * 1e9, abs=0.25)
     assert printed["t_off_ns"] == pytest.approx(expected_t_off(1.5e-9) * 1e9, abs=0.3)
-    assert printed["t_on_ns"] == max(printed["t_on_first_ns"], printed["t_on_second_ns"])
-    assert printed["t_off_ns"] == max(printed["t_off_first_ns"], printed["t_off_second_ns"])
+    assert printed["t_on_ns"] == max(printed[f"t_on_{number}_ns"] for number in range(1, 5))
+    assert printed["t_off_ns"] == max(printed[f"t_off_{number}_ns"] for number in range(1, 5))
 
 
 def core_columns(time, rf_out, data):
@@ -190,7 +193,8 @@ def test_keying_cli(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert list(printed) == ["t_on_ns", "t_off_ns", "pout_dbm", "amp_tank_p_v", "amp_tank_n_v",
-                             "t_on_first_ns", "t_on_second_ns", "t_off_first_ns", "t_off_second_ns",
+                             "t_on_1_ns", "t_on_2_ns", "t_on_3_ns", "t_on_4_ns",
+                             "t_off_1_ns", "t_off_2_ns", "t_off_3_ns", "t_off_4_ns",
                              "v_device_peak_v", "v_m1_peak_v", "v_m2_peak_v", "v_damp_peak_v",
                              "v_header_peak_v", "v_footer_peak_v"]
     assert printed["pout_dbm"] == pytest.approx(power_dbm(AMPLITUDE), abs=0.1)
