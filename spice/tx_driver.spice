@@ -47,7 +47,7 @@ xn_damp2 damp2 damp1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=
 xp_damp2 damp2 damp1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * pulls the damping gate down fast
 xn_damp3 damp damp2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* weak pull-up: the 40 um damping gate rises about 60 ps after the last switch opens
-* at ff_hot, 100 ps at ss_cold
+* weak pull-up: damp reaches half swing 120 to 230 ps after the last switch opens; a
+* stronger one engaged the damping earlier but lengthened the decay
 xp_damp3 damp damp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tx_driver
