@@ -15,7 +15,7 @@ all: stream
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
-stream: deps $(STIMULUS)
+stream: deps $(STIMULUS) gds
 	$(SIGNOFF) sim $(CONFIG) stream --corner $(CORNER) --samples 0
 
 stimulus: $(STIMULUS)
@@ -50,13 +50,13 @@ doc/tx_core_layout.png: build/gds/tx_core.gds layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/tx_core.gds -rd png=$@
 
 # single benches at one corner, while designing
-keying channel idle stream100 match:
+keying channel idle stream100 match: gds
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # block benches of the design review, at tt and ss_cold
 BLOCK_BENCHES := stack_gm switch_ron damp_ron driver_delay driver_idle core_tank
 
-blocks:
+blocks: gds
 	for bench in $(BLOCK_BENCHES); do \
 	  for corner in tt ss_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
@@ -69,7 +69,7 @@ CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff
 HOT_CROSSINGS := ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high
 JOBS ?= 4
 
-crossings: $(STIMULUS)
+crossings: $(STIMULUS) gds
 	$(SIGNOFF) sim benches/crossings.toml keying channel --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run
 	$(SIGNOFF) sim benches/crossings.toml idle --corner $(HOT_CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/idle
 
