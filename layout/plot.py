@@ -1,11 +1,8 @@
-# Draws doc/tx_core_layout.png from the built GDS, with the kit's layer colours:
-#   klayout -zz -r layout/plot.py -rd gds=build/gds/tx_core.gds -rd png=doc/tx_core_layout.png
-# Wells, diffusion, poly, metal1 to metal5, the MIM layer and the pin labels are shown; the
-# contact and via layers are left out, since at this scale their arrays only darken the picture.
 import os
 
 import pya
 
+# contacts and vias are left out, since at this scale their arrays only darken the picture
 SHOWN = {"64/20", "65/20", "66/20", "68/20", "69/20", "70/20", "89/44", "71/20", "72/20",
          "68/5", "69/5", "70/5", "72/5"}
 WIDTH, HEIGHT = 640, 1300

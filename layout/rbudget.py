@@ -1,11 +1,3 @@
-# Resistance budget of tx_core's series path and tank wiring, from the built GDS and the kit's
-# sheet and via resistances (ngspice r+c files), since the core is extracted for capacitance only:
-#   klayout -zz -r layout/rbudget.py -rd gds=build/gds/tx_core.gds
-#
-# A finger's metal1 stripe takes its current through via1 over half its length and gives it to
-# the diffusion along all of it: r L / 12.  A plate (metals in parallel) between two via
-# regions: squares of the gap plus a third of each region.  Edge stripes carry half.
-# The diffusion contacts (licon) are printed apart: they are not wiring.
 import os
 import re
 
@@ -66,10 +58,12 @@ for inst in top.each_inst():
         devices[inst.cell.name] = dict(box=diffusion, stripes=stripes, count=count, halves=halves)
 
 
+# A stripe takes its current through via1 over half its length and hands it to the diffusion
+# along all of it, so its metal1 counts as r L / 12. Edge stripes carry half.
 def terminal(device, half, r, contact):
     """Wiring and diffusion-contact resistance of one side of a device's fingers."""
     d = devices[device]
-    net, wiring, contacts, weights = d["halves"][half], 0, 0, 0
+    net, wiring, contacts = d["halves"][half], 0, 0
     for k, vias in zip(net["stripes"], net["via1"]):
         box, weight = d["stripes"][k], 0.5 if k in (0, len(d["stripes"]) - 1) else 1.0
         stripe = r["rcvia"] / vias + r["rm1"] * box.height() / box.width() / 12 + r["rcl1"] / d["count"][67][k]
@@ -79,7 +73,7 @@ def terminal(device, half, r, contact):
 
 
 def plate_between(upper, lower, sheet):
-    """Vertical run in a plate from one device's lower via region to the next one's upper region."""
+    """Plate between one device's lower via region and the next one's upper region, counting the gap and a third of each."""
     a, b = devices[upper]["halves"]["lower"], devices[lower]["halves"]["upper"]
     width = min(devices[upper]["box"].width(), devices[lower]["box"].width())
     length = (a["bottom"] - b["top"]) + (a["top"] - a["bottom"]) / 3 + (b["top"] - b["bottom"]) / 3
@@ -108,8 +102,8 @@ def segment(region, y, x):
 
 
 def tank(device, half, pin, r):
-    """From a pair device's drain via region along its plate (metal2+3 in the stack, metal2 to 5
-    beside it) to the rail, and up the rail (metal4+5) to the coil pin."""
+    """From a pair device's drain via region along its plate (metal2+3 over the pair, metal2 to 5
+    beyond it) to the rail, and up the rail (metal4+5) to the coil pin."""
     d, region = devices[device], devices[device]["halves"][half]
     y = (region["top"] + region["bottom"]) / 2
     plate = polygon_at(metal3, pya.DPoint(0, y))
