@@ -2,7 +2,7 @@
 set L_MIN     0.15
 set W_HEAD    600  ; set NF_HEAD 60
 set W_M1      302  ; set NF_M1   30
-set W_DAMP    40   ; set NF_DAMP 4
+set W_DAMP    80   ; set NF_DAMP 8
 set W_M2      102  ; set NF_M2   10
 set W_FOOT    600  ; set NF_FOOT 60
 set FIX_UNIT  12.4
