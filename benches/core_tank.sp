@@ -24,7 +24,7 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
 xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd 0 tx_core
-xcoil tank_p tank_n coil l=39n q=30
+xcoil tank_p tank_n coil l=36.4n q=30
 xmatch tank_p tank_n rf_out 0 tx_match
 rload rf_out 0 50
 

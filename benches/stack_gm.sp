@@ -10,7 +10,7 @@ vonb on_b 0 0
 * self-biased stack, coil as the dc path
 xswitch on on_b vtop vbot vdd 0 tx_switch
 xosc vtop vbot tank_p tank_n vdd 0 tx_osc
-xcoil tank_p tank_n coil l=39n q=30
+xcoil tank_p tank_n coil l=36.4n q=30
 
 * copy with the tank nodes forced, for the perturbation
 vdd2 vdd2 0 {vdd}

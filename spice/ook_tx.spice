@@ -2,9 +2,9 @@
 xdriver data on on_b damp vdd vss tx_driver
 xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd vss tx_core
 
-* tank coil, outside the drawn core; 39 nH centres the carrier with the 75% pair, whose
+* tank coil, outside the drawn core; 36.4 nH centres the carrier on the extracted core with the 75% pair, whose
 * smaller drive moves the carrier far less over corners than the earlier 33 nH tank did
-xtank tank_p tank_n coil l=39n q=30
+xtank tank_p tank_n coil l=36.4n q=30
 
 xmatch tank_p tank_n rf_out vss tx_match
 

@@ -1,5 +1,5 @@
 .subckt tx_damp tank_p tank_n damp vss
-* 80 um: about 30 ohm at tt, near the critical damping of the 39 nH tank; widths from 28
+* 80 um: about 30 ohm at tt, near the critical damping of the tank; widths from 28
 * to 100 um were keyed at four falling-edge phases, and 80 um gave the shortest worst decay;
 * the 400 um switch of the first cut held the coil current in a near short (l/r of about
 * 6 ns) and left a second hump in the decay
