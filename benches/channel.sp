@@ -11,8 +11,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* 150 ns on per code, each record kept for the measurement script
-set sweep_stop = 160n
+* 60 ns on per code, each record kept for the measurement script
+set sweep_stop = 70n
 set sweep_record = channel_code
 source benches/trim_sweep.ctl
 
@@ -20,7 +20,7 @@ source benches/trim_sweep.ctl
 alter vtrim2 dc = $&supply
 alter vtrim1 dc = 0
 alter vtrim0 dc = 0
-tran 10p 160n
+tran 20p 70n
 linearize v(rf_out)
 wrdata channel_repeat.txt v(rf_out)
 .endc

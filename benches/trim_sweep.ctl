@@ -5,7 +5,7 @@ setplot const
 let sweep_stimulus = @vdata[pwl]
 let sweep_supply = @vdd[dc]
 if $?sweep_stop = 0
-  set sweep_stop = 70n
+  set sweep_stop = 45n
 end
 
 * data rises at 10 ns and stays high, while the deck's stimulus is held aside and put back
@@ -28,7 +28,7 @@ while sweep_code < 8
   alter vtrim1 dc = $&sweep_level
   let sweep_level = (sweep_code - 2 * floor(sweep_code / 2)) * sweep_supply
   alter vtrim0 dc = $&sweep_level
-  tran 10p $sweep_stop
+  tran 20p $sweep_stop
   linearize v(rf_out)
   * a deck that sets sweep_record keeps every code's record
   if $?sweep_record

@@ -72,7 +72,7 @@ def channel_figures(frequencies, running, repeat=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.channel")
     parser.add_argument("--out", default="v(rf_out)")
-    parser.add_argument("--on", type=float, default=150e-9,
+    parser.add_argument("--on", type=float, default=60e-9,
                         help="carrier-on time, s; a shorter record is taken as truncated")
     options = parser.parse_args(argv)
 

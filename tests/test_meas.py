@@ -59,10 +59,10 @@ def carrier(time, amplitude, frequency=CARRIER, phase=0.4):
     return amplitude * np.cos(2 * np.pi * frequency * time + phase)
 
 
-KEYING_PULSES = [(20e-9, 170e-9), (190e-9, 340e-9), (360e-9, 399.45e-9), (420e-9, 460.55e-9)]
+KEYING_PULSES = [(20e-9, 80e-9), (100e-9, 161.1e-9), (181.1e-9, 220.6e-9), (240.6e-9, 281.7e-9)]
 
 
-def keying_record(rise_taus=(3e-9,) * 4, fall_taus=(1.2e-9,) * 4, stop=560e-9):
+def keying_record(rise_taus=(3e-9,) * 4, fall_taus=(1.2e-9,) * 4, stop=345e-9):
     pulses = KEYING_PULSES
     time = grid(stop)
     segments = []
@@ -153,7 +153,7 @@ def test_envelope_above_level_at_next_edge_fails():
 
 
 def test_record_ending_during_decay_fails():
-    time, rf_out, data = keying_record(fall_taus=(1.2e-9, 1.2e-9, 1.2e-9, 8e-9), stop=465e-9)
+    time, rf_out, data = keying_record(fall_taus=(1.2e-9, 1.2e-9, 1.2e-9, 8e-9), stop=286e-9)
     with pytest.raises(MeasureError, match="still above"):
         measure_keying(time, rf_out, data)
 
@@ -350,7 +350,7 @@ def test_stream_cli_at_100_mbps(tmp_path):
 # channel
 
 def channel_folder(folder, frequencies, amplitudes, repeat):
-    time = grid(160e-9)
+    time = grid(70e-9)
     envelope_shape = keyed_amplitude(time, [(10e-9 + DELAY, 1.0, 3e-9)])
     records = {f"channel_code{code}.txt": (frequency, amplitude)
                for code, (frequency, amplitude) in enumerate(zip(frequencies, amplitudes))}
@@ -510,7 +510,7 @@ def test_short_channel_record_fails(tmp_path):
     frequencies = [400e6 * 1.016 ** code for code in range(8)]
     channel_folder(tmp_path, frequencies, [0.25] * 8, frequencies[4])
     lines = (tmp_path / "channel_code5.txt").read_text().splitlines(keepends=True)
-    (tmp_path / "channel_code5.txt").write_text("".join(lines[:8001]))
+    (tmp_path / "channel_code5.txt").write_text("".join(lines[:4001]))
     result = run_cli("meas.channel", tmp_path)
     assert result.returncode == 2 and result.stdout == ""
     assert "channel_code5.txt" in result.stderr
