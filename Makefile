@@ -65,13 +65,16 @@ blocks: gds
 
 # keying and channel at the crossings of the supply, temperature and passive ranges,
 # and idle at the hot ones; outside ci, recorded in the datasheet
-CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high,tt_low_supply,tt_high_supply,ss_cold_high_supply,ff_cold_high_supply
+CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high,tt_low_supply,tt_high_supply,ss_cold_high_supply,ff_cold_high_supply,ff_cold_low_supply
 HOT_CROSSINGS := ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high
 JOBS ?= 4
 
+# a crossing that misses a row still runs the rest, and the target fails at the end
 crossings: $(STIMULUS) gds
-	$(SIGNOFF) sim benches/crossings.toml keying channel --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run
-	$(SIGNOFF) sim benches/crossings.toml idle --corner $(HOT_CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/idle
+	status=0; \
+	$(SIGNOFF) sim benches/crossings.toml keying channel --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml idle --corner $(HOT_CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/idle || status=1; \
+	exit $$status
 
 # datasheet plots, from the run folders of the last make signoff
 plots:

@@ -112,17 +112,40 @@ The 400 um damping switch is about 6 ohm at tt, far below the 50 ohm that critic
 tank. It held the coil current in a near short with an L/R of about 6 ns, so the tank voltage
 fell to -28 dB and then rose again to -19 dB before the match had rung down. At 40 um (60 ohm
 at tt) the worst decay over the corners fell from 5.39 to 4.41 ns at code 100, and the smaller
-switch also takes about 0.3 pF off each tank node.
+switch also takes about 0.3 pF off each tank node. Once keying read the decay at four
+falling-edge phases, 40 um showed 5.43 ns at ff_hot. Widths of 28, 60, 80 and 100 um gave
+6.16, 4.50, 4.45 and 4.53 ns as the worst over the corners, so the switch is 80 um.
+
+Driver load from the kick units
+-------------------------------
+The kick units put 0.92 pF more on each switch gate. With the driver unchanged, on_b rose
+106 ps after on fell at ss_cold (budget 50 ps), and with the smaller damping gate, damp reached
+half swing up to 198 ps before the last switch opened, so the header, the pair and the damping
+switch conducted together for a moment. The first stages of both chains were widened, the
+on_b chain's last two stages were resized for about 2 pF, and the damp chain's last pull-up
+was cut to 2 um. The skew is now at most 45 ps, and damp rises 117 to 231 ps after the last
+switch opens (driver_delay, every corner).
 
 Start-up at ss_cold on the extracted core
 -----------------------------------------
-With the core drawn and extracted (capacitance only), keying at code 100 starts in 10.26 ns at
-ss_cold against 8.62 ns on the schematic, and the carrier falls about 4% (442.7 MHz untrimmed at
-tt), so channel misses at ff_hot (2.3% at code 111). The drawn tank carries 0.25 pF (tank_p) and
-0.35 pF (tank_n) to vss and 0.10 pF across it: about 12.5 fF of metal4-to-metal3 fringe per
-fixed MIM unit, the rails, and the interleaved finger metal of the damping switch (most of the
-0.10 pF) and of the pair. On the extracted netlist at ss_cold, dropping the 0.10 pF across the
-tank gives 9.32 ns and dropping every tank capacitance 8.74 ns; one fixed unit fewer on each
-side gives 10.0 ns. The layout now keeps the vss band out from under the rails and narrows the
-rails beside the bank (0.04 ns together); the rest waits for the sizes to be re-tuned against
-the extracted core, and the rows stand in signoff/pending.
+The first-cut sizes were drawn before the kick units existed. Extracted (capacitance only),
+that core started in 10.26 ns at ss_cold and code 100 against 8.62 ns on the schematic, and the
+carrier fell about 4% (442.7 MHz untrimmed at tt), so channel missed at ff_hot (2.3% at code
+111). The drawn tank carried 0.25 pF (tank_p) and 0.35 pF (tank_n) to vss and 0.10 pF across
+it: about 12.5 fF of metal4-to-metal3 fringe per fixed MIM unit, the rails, and the interleaved
+finger metal of the 400 um damping switch (most of the 0.10 pF) and of the pair.
+
+The resized core (kick units, 75% pair, 80 um damping switch) was then drawn again. The tank
+plates are as wide as the pair, the gate lines to the rails are narrow, and the bank's bottom
+plates join through narrow bridges, which took the tank to 165 fF (tank_p) and 261 fF (tank_n)
+to vss and 23 fF across it. The carrier still fell about 3.5% against the schematic, and the
+coil was lowered from 39 to 36.4 nH to re-centre it.
+
+Extracted core six times slower to simulate
+-------------------------------------------
+Magic extracts every finger as a device of its own, so the extracted core has 224 MOS devices
+where the schematic has 59 instances, and a keying run took 2.5 minutes instead of 25 s. The
+ci run would have taken about 40 minutes on 8 cores. The keying record was shortened to 60 ns
+and 40 ns ones, the channel record to 60 ns a code and the trim sweep to 45 ns a code, and the
+time step went from 10 to 20 ps, which moved the carrier by 0.01%. A keying run on the
+extracted core now takes 52 s and a channel run 47 s.

@@ -68,6 +68,7 @@ that everything that failed is on the pending list.
 | `make layout-plot` | redraws doc/tx_core_layout.png from that GDS |
 | `make blocks` | the block benches of the design review at tt and ss_cold |
 | `make keying CORNER=ss_cold` | one macro bench at one corner (also channel, idle, stream100, match) |
+| `make crossings` | keying and channel at the crossings of the supply, temperature and passive ranges, and idle at the hot ones, from benches/crossings.toml; outside CI |
 | `make stimulus` | regenerates the PRBS7 sources in tests/cases |
 | `make plots` | redraws the datasheet plots from the last `make signoff` |
 
@@ -75,10 +76,10 @@ that everything that failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: tx_driver, tx_switch, tx_osc, tx_damp, tx_trim, tx_match, coil, tx_core, ook_tx |
+| spice/ | one subcircuit a file: tx_driver, tx_switch, tx_osc, tx_damp, tx_trim, tx_kick, tx_match, coil, tx_core, ook_tx |
 | layout/ | the Magic script that draws the core, its plot, and its wiring resistance budget (layout/rbudget.py) |
-| benches/ | ngspice decks of the macro and of the blocks |
+| benches/ | ngspice decks of the macro and of the blocks, the shared trim sweep, and the crossings configuration |
 | meas/ | envelope, carrier frequency, slicer and PRBS generator, in Python with numpy |
 | signoff/ | the configurations (macro, drawn core), the locked limits copied from the specification, and the pending list |
-| tests/ | measurement tests; tests/cases holds the generated PRBS7 sources |
+| tests/ | measurement tests; tests/cases holds the generated PRBS7 sources, tests/faults the planted faults |
 | doc/ | datasheet, design review, failure notes and plots |
