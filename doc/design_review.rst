@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it at
 the worst corner. Findings 1 to 10 come from that review and cases A to C from a second reading
-of the plan. Every figure below names its run. "signoff run" is
+of the plan. The figures in the first table are those of the first cut: "signoff run" is
 ``signoff run signoff/ook_tx.toml`` at commit 274ce32, and "make blocks" is the block benches
-at commit e3608bd (the circuits are the same at both), all on the schematic with estimated wire loads. No layout exists yet, so no
-finding is closed on an extracted core.
+at commit e3608bd (the circuits are the same at both), all on the schematic with estimated wire
+loads. The first cut was then reviewed (findings 11 to 17), the start-up fix changed the
+architecture and had a review of its own (findings 18 to 24), and the core was drawn. The later
+tables name the runs that close their findings, most of them on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -127,18 +129,186 @@ finding is closed on an extracted core.
      - channel_repeat at every corner and channel_repeat_mismatch over 10 samples
      - repeat error 0% at every corner and sample
 
-Open from simulation
---------------------
+Review of the first cut
+-----------------------
 
-The keying run shows a fault that no row catches. At tt tank_n peaks at 2.64 V and tank_p dips
-to -0.32 V, and at ff_hot 3.28 V and -0.43 V, so M2 carries up to 3.5 V from drain to gate
-(the 1.8 V devices are rated for 1.98 V). The pair is sized for start-up at ss_cold and the tank
-Q is about 5, so it clamps hard at the fast corners. Limiting the swing (a drive that tracks the
-corner, or amplitude control that keeps the start-up kick) is open and needs the same review
-before it is built.
+One reviewer who had no part in the design read the first cut and ran its benches with the trim
+pins or the corners changed in a copy of commit 3edd148. "signoff run" below is
+``signoff run`` on signoff/ook_tx.toml and signoff/tx_core.toml at commit 826c335, with the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 11
+     - Keying held code 100, but channel trims ss_cold to code 001, where start-up took 10.48 ns
+       (9.14 ns at 010, 11.52 ns at 000). The stream decks held code 100 too, and at code 001
+       PRBS7 at 100 Mb/s had 32 errors at ss_cold.
+     - blocker
+     - Keying, stream and stream100 sweep the codes in the same run and sample and key at the
+       code nearest 450 MHz. Start-up was regained by the kick units of tx_kick, and the pair
+       cut to 75% (doc/failures.rst, Start-up at the trimmed code, three attempts).
+     - key_fast, key_fast_mismatch_ss_cold, stream, stream_100_every_corner
+     - start-up at most 4.41 ns (ss_cold, code 011), 4.44 ns over 20 samples at ss_cold; no
+       error at 50 or 100 Mb/s at any corner (signoff run)
+   * - 12
+     - Margins were thin where they bind (5.84 mW against 6 at tt, no start-up margin at the
+       trimmed code), and capacitance-only extraction shows no resistance.
+     - major
+     - The kick gives start-up 4.6 ns of margin at ss_cold on the extracted core, and the 75%
+       pair cuts the average power. The stack's series path has a wiring budget worked out from
+       the drawn geometry.
+     - average_power, key_fast, core_key_fast, the datasheet's resistance budget
+     - 5.15 mW at tt; 4.41 ns at ss_cold; series wiring 1.03 ohm (1.68 ohm at res high)
+       against the 2.75 ohm that cost 0.38 ns in the first cut (signoff run, layout/rbudget.py)
+   * - 13
+     - The carrier was pushed by about -130 MHz/V, and the pair overdrove the tank (tank_n -
+       tank_p up to 3.5 V at ff_hot) far beyond the 1.98 V that the devices stand.
+     - major
+     - The 75% pair drives less, and the carrier is re-centred with the coil, not with MIM.
+       The peak voltage between any two terminals of the pair, the damping switch, the header
+       and the footer is printed as the stretch row device_voltage. No change within the
+       technique brings it under 1.98 V, so it stays open.
+     - device_voltage at every corner, channel_supply_ends
+     - -96 MHz/V at tt (code 100: 473.6 MHz at 1.62 V, 438.9 MHz at 1.98 V); device peak
+       3.19 V at ff_hot, 2.44 V at tt (signoff run, missed, stretch)
+   * - 14
+     - Channel misses at the crossings, because three bits of at most 1.8% span 12%, which
+       cannot absorb the MIM's +/-11% with supply, process and temperature.
+     - major
+     - The crossings are run by ``make crossings`` and recorded in the datasheet. The supply
+       ends and ff, 1.98 V, 0 C are met and kept as rows. The opposite passive corners and ff
+       at 1.62 V miss and are listed with this arithmetic. No start-up or power margin was
+       spent on them.
+     - make crossings; channel_supply_ends, channel_ff_cold; signoff/pending
+     - met at the supply ends (at most 0.44%); missed by 5.74% to 7.40% at the opposite
+       passive corner and by 2.74% and 3.16% at ff, 1.62 V (make crossings at 826c335)
+   * - 15
+     - Mismatch was sampled only at tt, where start-up had 7 ns of margin.
+     - major
+     - Own rows at ss_cold: key_fast and key_clean over 20 samples, channel and trim_step over
+       10.
+     - key_fast_mismatch_ss_cold, key_clean_mismatch_ss_cold, channel_mismatch_ss_cold,
+       trim_step_mismatch_ss_cold
+     - at most 4.44 ns, 4.68 ns, 0.38% and 1.65% (signoff run)
+   * - 16
+     - core_tank drove the switch and damping gates from ideal sources.
+     - minor
+     - core_tank feeds the whole tx_core from tx_driver, behind a 1 kohm data source with
+       100 ps edges.
+     - make blocks
+     - see Block benches
+   * - 17
+     - Idle current at the cold corners is a few pA, printed in uA, which reads as a figure
+       missing its prefix.
+     - minor
+     - The idle bench lists idd_ua as printed as it is.
+     - idle_every_corner
+     - 0.0001 uA at ss_cold, 0.065 uA at ff_hot (signoff run)
+
+Review of the kick
+------------------
+
+The kick units change the start-up architecture, so one reviewer who had no part in them read
+the specification and the plan and worked cases through the change on a schematic copy
+(pair at 75%, 38 nH coil, 400 um damping switch). Findings 18 to 24 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 18
+     - core_tank and stack_gm still described the old tank (33 nH, no kick), so a model fitted
+       from them would be wrong by about 4.6 ns in start-up at ss_cold.
+     - major
+     - Both use the 36.4 nH coil, and core_tank instantiates tx_core with its kick units,
+       driven by tx_driver. driver_delay carries the kick units and the tank MIM.
+     - make blocks
+     - see Block benches
+   * - 19
+     - Start-up at ss_cold depends on the kick: with the kick units returned to vss it took
+       12.5 ns (18.5 ns after a single zero), and the small-signal growth rate is 0.16 per ns
+       against the plan's 0.6.
+     - major
+     - Kept, and stated in the datasheet as a change from the original design. The kick comes
+       from the switch gate edges, with no tail current, so the technique stays. The budget is
+       now the kick plus growth.
+     - key_fast and key_fast_mismatch_ss_cold at every corner and sample; fault_circuit_keying
+       (a narrow header driver, which slows the kick edge)
+     - 4.41 ns at ss_cold; with the fault, 12.42 ns at ss_cold, caught (signoff run)
+   * - 20
+     - 0.92 pF more on each driver output put the on/on_b skew at 99 ps at ss_cold (budget
+       50 ps) and let the header conduct after damp closed at ff_hot.
+     - minor
+     - The driver chains were resized (doc/failures.rst, Driver load from the kick units).
+     - driver_delay at every corner
+     - skew at most 45 ps; damp rises 117 to 231 ps after the last switch opens
+   * - 21
+     - key_clean was read at two carrier phases, and over a phase sweep the decay ranged 3.2 to
+       5.6 ns.
+     - minor
+     - Keying now has four falling edges at different phases, and the damping switch is 80 um,
+       which gave the shortest worst decay over widths of 28 to 100 um.
+     - key_clean and both mismatch rows
+     - at most 4.67 ns over four phases, 4.68 ns over 20 samples at ss_cold (signoff run)
+   * - 22
+     - The decks keyed at a fixed code that no corner trims to after the change.
+     - minor
+     - The in-run code search of finding 11.
+     - keying, stream and stream100 print their code
+     - codes 011, 100, 011 and 101 at tt, ss_hot, ss_cold and ff_hot (signoff run)
+   * - 23
+     - Channel at 1.98 V and 0 C sits on the top code, and tt at 1.62 V on the bottom one.
+     - minor
+     - The range cannot cover both ends and every passive corner. The supply ends are held as
+       rows where met, and the misses are listed.
+     - channel_supply_ends, channel_ff_cold, make crossings
+     - 0.19% at ss, 1.98 V, 0 C (code 111), 0.24% at ff, 1.98 V, 0 C (code 111), 0.44% at tt,
+       1.62 V (code 000) (signoff run)
+   * - 24
+     - Comments still gave the old sizes, and the core's configuration did not yet hold
+       tx_kick.
+     - minor
+     - Comments brought up to the sizes; tx_kick is in the core's schematic list and its
+       layout.
+     - lvs
+     - LVS matches (signoff run)
+
+Checked and found sound by that review: the reversed kick at the falling edge does not lengthen
+the decay (5.45 ns with the kick against 5.62 ns without, over phase at ss_cold), the damping
+gate is at half swing 130 to 230 ps before the switch gates on a rising edge, a 1% mismatch
+of the kick units moves the differential kick by 0.5%, and supply ripple reaches the tank
+through the kick units at about -60 dB.
+
+Open
+----
+
+The tank swings beyond the rating of the 1.8 V devices at the fast corners (finding 13). A
+swing limit that keeps the kick and needs no tail current, such as a drive that tracks the
+corner, is a change to the architecture and would need the same review before it is built.
 
 Block benches
 -------------
+
+``make blocks`` at commit 826c335, on the schematics of the blocks.
+
+stack_gm, switch_ron, damp_ron and driver_idle simulate their blocks' schematics. driver_delay
+loads the driver with the switches, the pair, the damping switch, the kick units and the tank
+MIM as schematics, and core_tank runs the extracted tx_core from tx_driver with the coils and
+the match.
 
 .. list-table::
    :header-rows: 1
@@ -148,49 +318,50 @@ Block benches
      - tt
      - ss_cold
    * - stack_gm
-     - stack current (mA)
-     - 4.50
-     - 0.60
+     - stack current at the self-biased point (mA)
+     - 3.47
+     - 0.46
    * - stack_gm
      - gm_n + gm_p (mS)
-     - 62.4
-     - 18.4
+     - 48.8
+     - 14.1
    * - switch_ron
      - header, footer on-resistance at 1 mA (ohm)
      - 5.41, 1.26
      - 6.85, 1.40
    * - damp_ron
      - damping switch at the stack's DC level (ohm)
-     - 6.0
-     - 35.2
+     - 30.0
+     - 176
    * - damp_ron
      - damping switch at the settled tank level (ohm)
-     - 11.5
-     - 334
+     - 57.6
+     - 1677
    * - driver_delay
      - worst data to switch gate delay (ns)
-     - 0.288
-     - 0.392
+     - 0.320
+     - 0.433
    * - driver_delay
      - skew of on to on_b (ps)
-     - 21.1
-     - 20.0
+     - 23.0
+     - 26.1
    * - driver_delay
      - damp falls ahead of the first switch conducting (ps)
-     - 81
-     - 120
+     - 142
+     - 211
    * - driver_delay
      - damp rises after the last switch opens (ps)
-     - 29
-     - 62
+     - 153
+     - 231
+   * - driver_idle
+     - driver, switch leakage (uA)
+     - 0.00007, 0.00004
+     - 0.00002, 0.000006
    * - core_tank
      - switch edge to 90% at tank_p (ns)
-     - 0.80
-     - 7.66
-
-Not run yet
------------
-
-The crossings that the specification asks for before the corners count as closed (ss at
-1.62 V and 0 C, ff at 1.62 V and 85 C, and each transistor corner with the opposite MIM corner)
-have not been run. Mismatch is sampled at tt only, as locked.
+     - 0.58
+     - 3.46
+   * - core_tank
+     - carrier span over the codes (%)
+     - 9.7
+     - 11.3

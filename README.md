@@ -2,9 +2,10 @@
 
 powder-beacon is an on-off-keyed transmitter macro for the image telemetry of a capsule
 endoscope. A current-reuse LC oscillator has no bias of its own and is connected to the supply
-only while the data bit is a one, so a zero costs leakage alone. The carrier reaches 90% of its
-amplitude within 9 ns of a rising data edge, and a data-gated damping switch removes the decay
-tail when the data falls. An L-section with a DC block matches one tank node into a 50 ohm
+only while the data bit is a one, so a zero costs leakage alone. The switch gate edges also kick
+the tank through two small MIM capacitors, so the carrier reaches 90% of its amplitude within
+9 ns of a rising data edge, and a data-gated damping switch removes the decay tail when the data
+falls. An L-section with a DC block matches one tank node into a 50 ohm
 antenna. The technique is carried over from a published 0.18 um design (A Novel, High-Speed
 Image Transmitter for Wireless Capsule Endoscopy, Sections 3 and 4) and resized for SKY130.
 
@@ -14,46 +15,57 @@ Image Transmitter for Wireless Capsule Endoscopy, Sections 3 and 4) and resized 
  data ------->| tx_driver | on     | footer      |  vbot   |  M1 PMOS, M2 NMOS   |  tank_n   | in, bal   |
               |           |------->| (tx_switch) |-------->| tank coil, tx_trim, |---------->|           |
               |           | damp                           | tx_damp across the  |           +-----------+
-              |           |------------------------------->| tank                |
-              +-----------+                                +---------------------+
+              |           |------------------------------->| tank, tx_kick from  |
+              +-----------+                                | on and on_b         |
+                                                           +---------------------+
                                    trim2..trim0 ---------> tx_trim
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ook_tx.toml` at commit 274ce32, on the
-schematic with junction areas and estimated wire loads. No figure comes from an extracted
-layout, because the core is not drawn yet.
+Every figure below comes from `signoff run` on signoff/ook_tx.toml and signoff/tx_core.toml at
+commit 826c335. The core (switches, pair, damping switch, kick units and trim bank) is drawn and
+extracted with capacitance only. The driver, the match and the coils are schematics, which is why
+signoff labels the macro's rows "on the schematic". "Extracted core" below means the extracted
+core inside the schematic driver and match.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| stream_tt, PRBS7 at 50 Mb/s | 0 errors | tt | 0 | schematic |
-| stream | 0 errors | every corner | 0 at each | schematic |
-| key_fast, start-up to 90% | at most 9 ns | tt / worst ss_cold | 1.98 / 8.62 ns | schematic |
-| key_clean, decay to -30 dB | at most 6 ns | tt (worst) | 5.12 ns | schematic |
-| key_fast_mismatch, 20 samples | at most 9 ns | tt | 1.99 ns | schematic |
-| key_clean_mismatch, 20 samples | at most 6 ns | tt | 5.19 ns | schematic |
-| reach, output power | at least -6 dBm | ss_hot | +4.15 dBm | schematic |
-| channel, best-code error | at most 1% | tt / worst ff_hot | 0.03 / 0.10% | schematic |
-| trim_step | at most 1.8% | tt / worst ss_cold | 1.45 / 1.74% | schematic |
-| channel_mismatch, 10 samples | at most 1% | tt | 0.08% | schematic |
-| trim_step_mismatch, 10 samples | at most 1.8% | tt | 1.45% | schematic |
-| untrimmed carrier, code 100 | reported | tt (range over corners) | 462.3 MHz (443.9 to 472.0) | schematic |
-| startup_all_codes | 8 codes | every corner | 8 | schematic |
-| average_power, PRBS7 at 50 Mb/s | at most 6 mW | tt | 5.84 mW | schematic |
-| idle_current | at most 2 uA | ff_hot | 0.063 uA | schematic |
-| stream_100 (stretch) | 0 errors | tt | 0 | schematic |
-| reach_typical (stretch) | at least 0 dBm | tt | +5.92 dBm | schematic |
+| stream_tt, PRBS7 at 50 Mb/s | 0 errors | tt | 0 | extracted core |
+| stream | 0 errors | every corner | 0 at each | extracted core |
+| key_fast, start-up to 90% | at most 9 ns | tt / worst ss_cold | 1.90 / 4.41 ns | extracted core |
+| core_key_fast (signoff/tx_core.toml) | at most 9 ns | worst ss_cold | 4.41 ns | extracted core |
+| key_clean, decay to -30 dB | at most 6 ns | tt / worst ss_cold | 4.27 / 4.67 ns | extracted core |
+| key_fast_mismatch, 20 samples | at most 9 ns | tt | 1.90 ns | extracted core |
+| key_clean_mismatch, 20 samples | at most 6 ns | tt | 4.32 ns | extracted core |
+| key_fast and key_clean over 20 samples | at most 9 / 6 ns | ss_cold | 4.44 / 4.68 ns | extracted core |
+| reach, output power | at least -6 dBm | ss_hot | +3.55 dBm | extracted core |
+| channel, best-code error | at most 1% | tt / worst ff_hot | 0.19 / 0.55% | extracted core |
+| trim_step | at most 1.8% | tt / worst ss_cold | 1.42 / 1.65% | extracted core |
+| channel_mismatch, 10 samples | at most 1% | tt / ss_cold | 0.24 / 0.38% | extracted core |
+| trim_step_mismatch, 10 samples | at most 1.8% | tt / ss_cold | 1.42 / 1.65% | extracted core |
+| untrimmed carrier, code 100 | reported | tt (range over corners) | 457.2 MHz (447.4 to 457.2) | extracted core |
+| startup_all_codes | 8 codes | every corner | 8 | extracted core |
+| supply ends, 1.62 and 1.98 V | as key_fast, key_clean, channel, trim_step | tt, ss_cold, ff_hot | 4.41 ns, 4.71 ns, 0.44%, 1.65% | extracted core |
+| ff at 1.98 V and 0 C | as key_fast, key_clean, channel | ff_hot at 0 C | 1.75 ns, 4.02 ns, 0.24% | extracted core |
+| average_power, PRBS7 at 50 Mb/s | at most 6 mW | tt | 5.15 mW | extracted core |
+| idle_current | at most 2 uA | ff_hot | 0.065 uA | extracted core |
+| match_input | 100 to 130 ohm | every corner | 115.4 to 124.9 ohm | schematic |
+| stream_100 (stretch) | 0 errors | every corner | 0 at each | extracted core |
+| reach_typical (stretch) | at least 0 dBm | tt | +5.36 dBm | extracted core |
+| device_voltage (stretch) | at most 1.98 V | tt / worst ff_hot | 2.44 / 3.19 V, missed | extracted core |
+| DRC, LVS, PEX of tx_core | clean, match | | clean, match | layout |
 | model_agreement, model_prbs15 | | tt | not built | model |
 | logic_bench, logic_reset, flow rows | | | not built | logic |
 
-The rows still open are listed in `signoff/pending`, which CI prints. The datasheet is
+The channel at the crossings that signoff does not run is recorded in the datasheet, from
+`make crossings`, and its misses are listed. The rows still open are listed in `signoff/pending`, which CI prints. The datasheet is
 doc/datasheet.rst, the design review doc/design_review.rst and the design failure notes
 doc/failures.rst.
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Magic and KLayout for the drawn
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout for the drawn
 core, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on
 the machine. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
