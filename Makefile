@@ -78,6 +78,7 @@ crossings: $(STIMULUS) gds
 
 # datasheet plots, from the run folders of the last make signoff
 plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py build/signoff/ook_tx/spec
 
 clean:

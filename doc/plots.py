@@ -27,14 +27,14 @@ def keying_plot(run):
     for corner in ("tt", "ss_cold", "ff_hot"):
         wave = read_wrdata(run / "keying" / corner / "keying.txt")
         time, rf_out = wave.time, wave.column("v(rf_out)")
-        frequency = carrier_frequency(time, rf_out, 150e-9, 170e-9)
+        frequency = carrier_frequency(time, rf_out, 60e-9, 80e-9)
         output = envelope(time, rf_out, frequency)
-        for axis, (start, stop) in zip(axes, ((15e-9, 40e-9), (165e-9, 200e-9))):
+        for axis, (start, stop) in zip(axes, ((15e-9, 40e-9), (75e-9, 110e-9))):
             inside = (time >= start) & (time <= stop)
             axis.plot(time[inside] * 1e9, output[inside], label=corner)
 
     data = read_wrdata(run / "keying" / "tt" / "keying.txt")
-    for axis, (start, stop) in zip(axes, ((15e-9, 40e-9), (165e-9, 200e-9))):
+    for axis, (start, stop) in zip(axes, ((15e-9, 40e-9), (75e-9, 110e-9))):
         inside = (data.time >= start) & (data.time <= stop)
         axis.plot(data.time[inside] * 1e9, data.column("v(data)")[inside] / 1.8 * 0.6, "k:", label="data (scaled)")
         axis.set_xlabel("time (ns)")
