@@ -58,7 +58,7 @@ for inst in top.each_inst():
         devices[inst.cell.name] = dict(box=diffusion, stripes=stripes, count=count, halves=halves)
 
 
-# A stripe takes its current through via1 over half its length and hands it to the diffusion
+# a stripe takes its current through via1 over half its length and hands it to the diffusion
 # along all of it, so its metal1 counts as r L / 12. Edge stripes carry half.
 def terminal(device, half, r, contact):
     """Wiring and diffusion-contact resistance of one side of a device's fingers."""

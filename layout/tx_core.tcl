@@ -78,7 +78,7 @@ proc strap {d top y0 x1 x2 {ext 0.14}} {
 }
 
 # stripe vias
-# Stripes of parity upper take the upper half. Drains get the odd stripes, which are the fewer,
+# stripes of parity upper take the upper half. Drains get the odd stripes, which are the fewer,
 # as the schematics' ad and pd assume.
 proc stripe_vias {d x0 y0 {upper 0}} {
     set h [expr {[dict get $d w] / 2.0}]
@@ -101,7 +101,7 @@ proc mim {name a} {
 }
 
 # unit placed by its capm centre
-# A dummy's top plate is tied to its bottom plate, which is on vss.
+# a dummy's top plate is tied to its bottom plate, which is on vss.
 proc unit {u s x y role} {
     set a [dict get $u a]
     place $u [expr {$s * ($x - [dict get $u cx] - $a/2.0)}] [expr {$y - [dict get $u cy]}] [expr {$s > 0 ? 0 : "h"}]
@@ -121,7 +121,7 @@ proc join3 {s a x1 y1 x2 y2} {
 }
 
 # metal5 spines over the active units
-# Each column gets a spine and only the top active row a strap to the rail, because a strap
+# each column gets a spine and only the top active row a strap to the rail, because a strap
 # over every row adds tank capacitance to the vss metal3 between the units.
 proc spines {s role nrows ncols px h y0 py} {
     global XT XBK
@@ -148,7 +148,7 @@ proc spines {s role nrows ncols px h y0 py} {
 load tx_core
 
 # stack devices
-# Devices of one well share a guard-ring side, and the lower one draws no contacts on it.
+# devices of one well share a guard-ring side, and the lower one draws no contacts on it.
 set head [mos tx_core_head pfet $W_HEAD $L_MIN $NF_HEAD {viagt 100}]
 set m1   [mos tx_core_m1   pfet $W_M1   $L_MIN $NF_M1 {gtc 0}]
 set damp [mos tx_core_damp nfet $W_DAMP $L_MIN $NF_DAMP]
@@ -193,7 +193,7 @@ foreach d $sws { set wsw [expr {max($wsw, 2 * [dict get $d gx])}] }
 set XT [sn [expr {$XLINES + 2.2 + $wsw + 2 * [dict get $bias gx]}]]
 
 # trim array rows
-# The bits run largest first between two dummy rows, and an odd unit count ends beside a dummy.
+# the bits run largest first between two dummy rows, and an odd unit count ends beside a dummy.
 set TCOLS 2
 set rows {D}
 for {set b [expr {$nbits - 1}]} {$b >= 0} {incr b -1} {
@@ -209,7 +209,7 @@ for {set b 0} {$b < $nbits} {incr b} {
 set PY_T [sn $PY_T]
 
 # fixed array
-# The kick units take the top of the outer column on both sides, so the two arrays stay mirror
+# the kick units take the top of the outer column on both sides, so the two arrays stay mirror
 # images. Fixed units follow, and dummies fill the spare places on the tank_p side.
 set PX_F [expr {$FIX_UNIT + 3.2}]
 set PY_F [expr {$FIX_UNIT + 2.0}]
@@ -238,7 +238,7 @@ set yXlast [expr {$yX0 - ($FROWS - 1) * $PY_F}]
 set yBot [expr {$yXlast - $FIX_UNIT / 2.0 - 0.2 - 1.5}]
 
 # stack plates
-# The tank plates, and vtop and vbot where they meet the pair, are only as wide as the pair to
+# the tank plates, and vtop and vbot where they meet the pair, are only as wide as the pair to
 # keep the tank's wiring capacitance low.
 proc railvia {s y1 y2} {
     global XR XE
@@ -273,7 +273,7 @@ rect m1 -$r [expr {$yF - [dict get $foot gy] + 0.085}] $r $yVss
 via via1 [expr {-$r+0.1}] [expr {$yVss+0.2}] [expr {$r-0.1}] [expr {$yF - [dict get $foot gy] - 0.4}]
 
 # switch and damping gates
-# The damping gate leaves by its lower pad row, which keeps its line out from under the tank_p
+# the damping gate leaves by its lower pad row, which keeps its line out from under the tank_p
 # plate.
 set ypins {}
 foreach {d y band row port} [list $head $yH 1 1 on_b $damp $yD -1 0 damp $foot $yF 0 1 on] {
@@ -417,7 +417,7 @@ for {set b 0} {$b < $nbits} {incr b} {
 }
 
 # vss between the fixed arrays
-# The fixed units' bottom plates join by narrow bridges, since a vss sheet between the units
+# the fixed units' bottom plates join by narrow bridges, since a vss sheet between the units
 # adds to the tank capacitance.
 set TA [expr {$TRIM_UNIT / 2.0}]
 set FA [expr {$FIX_UNIT / 2.0}]
