@@ -2,7 +2,7 @@
 
 * on chain
 * small first gate behind the 1 kohm data source; each switch gate also carries
-* 0.92 pF of kick units, so both chains were resized for about 2 pF
+* 0.92 pF of kick units, and this stage and the on_b chain were widened for it
 xn_on1 on1 data vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * twice the nmos for balanced edges
 xp_on1 on1 data vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -14,7 +14,7 @@ xp_on2 on2 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.18 nf=1 ad=2.61 as=2.61 p
 xn_on3 on3 on2 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 * twice the nmos
 xp_on3 on3 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-* fan-out of about 4 into the footer gate and its kick units
+* into about 2 pF: the footer gate and its kick units
 xn_on4 on on3 vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=6 ad=7.83 as=10.44 pd=55.74 ps=74.32
 * off while idle, l=0.18 holds its leakage near 10 nA at ff_hot
 xp_on4 on on3 vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=0.18 nf=14 ad=18.27 as=20.88 pd=130.06 ps=148.64

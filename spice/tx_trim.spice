@@ -1,8 +1,8 @@
 .subckt tx_trim tank_p tank_n trim0 trim1 trim2 vdd vss
 
-* fixed load: with the kick units of tx_kick, puts 450 MHz at tt between codes 011
-* and 100; tank_n carries six more units so that its impedance to vss matches tank_p,
-* which the match loads with about 120 ohm
+* fixed load: with the kick units and the 36.4 nH coil, puts 450 MHz at tt between
+* codes 010 and 011 on the extracted core; tank_n carries six more units so that its
+* impedance to vss matches tank_p, which the match loads with about 120 ohm
 xfixp0 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xfixp1 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 xfixp2 tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
