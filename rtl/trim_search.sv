@@ -1,0 +1,126 @@
+// power-up trim search: counts the prescaled carrier over a window of reference clocks at
+// each code and keeps the code whose count is nearest to the target
+module trim_search #(
+  parameter int PRESCALE_BITS = 6,
+  parameter int WINDOW = 8192,
+  parameter int TARGET = 1800,
+  parameter int SETTLE = 64,
+  parameter int COUNT_BITS = 12
+) (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       bypass,
+  input  logic [2:0] trim_pin,
+  input  logic       carrier,
+  output logic       force_on,
+  output logic [2:0] trim,
+  output logic       done
+);
+
+  // ripple prescaler
+  logic [PRESCALE_BITS-1:0] stage;
+
+  always_ff @(posedge carrier or negedge rst_n)
+    if (!rst_n) stage[0] <= 1'b0;
+    else stage[0] <= ~stage[0];
+
+  for (genvar bit_index = 1; bit_index < PRESCALE_BITS; bit_index++) begin : ripple
+    always_ff @(posedge stage[bit_index-1] or negedge rst_n)
+      if (!rst_n) stage[bit_index] <= 1'b0;
+      else stage[bit_index] <= ~stage[bit_index];
+  end
+
+  // prescaled carrier and bypass into the reference domain
+  logic [2:0] carrier_sync;
+  logic [1:0] bypass_sync;
+  logic       carrier_edge;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      carrier_sync <= '0;
+      bypass_sync <= 2'b11;
+    end else begin
+      carrier_sync <= {carrier_sync[1:0], stage[PRESCALE_BITS-1]};
+      bypass_sync <= {bypass_sync[0], bypass};
+    end
+
+  assign carrier_edge = carrier_sync[1] & ~carrier_sync[2];
+
+  // search
+  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, DECIDING} state_t;
+
+  state_t                  state;
+  logic                    finished;
+  logic [2:0]              code;
+  logic [2:0]              best_code;
+  logic [COUNT_BITS-1:0]   count;
+  logic [COUNT_BITS-1:0]   best_error;
+  logic [COUNT_BITS-1:0]   error;
+  logic [$clog2(WINDOW):0] timer;
+
+  assign error = (count > COUNT_BITS'(TARGET)) ? count - COUNT_BITS'(TARGET)
+                                               : COUNT_BITS'(TARGET) - count;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      finished <= 1'b0;
+      force_on <= 1'b0;
+      code <= '0;
+      best_code <= '0;
+      best_error <= '1;
+      count <= '0;
+      timer <= '0;
+    end else if (bypass_sync[1]) begin
+      state <= IDLE;
+      finished <= 1'b0;
+      force_on <= 1'b0;
+    end else begin
+      case (state)
+        IDLE:
+          if (!finished) begin
+            state <= SETTLING;
+            force_on <= 1'b1;
+            code <= '0;
+            best_error <= '1;
+            timer <= '0;
+          end
+
+        SETTLING: begin
+          count <= '0;
+          timer <= timer + 1'b1;
+          if (timer == SETTLE - 1) begin
+            state <= COUNTING;
+            timer <= '0;
+          end
+        end
+
+        COUNTING: begin
+          if (carrier_edge && count != '1) count <= count + 1'b1;
+          timer <= timer + 1'b1;
+          if (timer == WINDOW - 1) state <= DECIDING;
+        end
+
+        DECIDING: begin
+          // strictly nearer, so the lower code keeps a tie
+          if (error < best_error) begin
+            best_error <= error;
+            best_code <= code;
+          end
+          timer <= '0;
+          if (code == 3'd7) begin
+            state <= IDLE;
+            finished <= 1'b1;
+            force_on <= 1'b0;
+          end else begin
+            state <= SETTLING;
+            code <= code + 1'b1;
+          end
+        end
+      endcase
+    end
+
+  assign done = finished;
+  assign trim = finished ? best_code : (state == IDLE) ? trim_pin : code;
+
+endmodule
