@@ -7,6 +7,7 @@ core tank: carrier per trim code, amplitudes, start-up and decay
 .include spice/tx_kick.spice
 .include spice/tx_core.spice
 .include spice/coil.spice
+.include spice/ook_tx.spice
 .include spice/tx_match.spice
 
 vdd vdd 0 {vdd}
@@ -24,7 +25,7 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
 xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd 0 tx_core
-xcoil tank_p tank_n coil l=36.4n q=30
+xcoil tank_p tank_n coil l={tank_coil} q=30
 xmatch tank_p tank_n rf_out 0 tx_match
 rload rf_out 0 50
 

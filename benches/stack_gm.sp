@@ -2,6 +2,7 @@ stack current and transconductance at the self-biased point
 .include spice/tx_switch.spice
 .include spice/tx_osc.spice
 .include spice/coil.spice
+.include spice/ook_tx.spice
 
 vdd vdd 0 {vdd}
 von on 0 {vdd}
@@ -10,7 +11,7 @@ vonb on_b 0 0
 * self-biased stack, coil as the dc path
 xswitch on on_b vtop vbot vdd 0 tx_switch
 xosc vtop vbot tank_p tank_n vdd 0 tx_osc
-xcoil tank_p tank_n coil l=36.4n q=30
+xcoil tank_p tank_n coil l={tank_coil} q=30
 
 * copy with the tank nodes forced, for the perturbation
 vdd2 vdd2 0 {vdd}

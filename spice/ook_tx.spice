@@ -1,10 +1,12 @@
+* tank coil, outside the drawn core; 36.4 nH centres the carrier on the extracted core,
+* and the 75% pair's smaller drive moves it far less over corners than the first cut's did
+.param tank_coil = 36.4n
+
 .subckt ook_tx data trim2 trim1 trim0 rf_out vdd vss
 xdriver data on on_b damp vdd vss tx_driver
 xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd vss tx_core
 
-* tank coil, outside the drawn core; 36.4 nH centres the carrier on the extracted core,
-* and the 75% pair's smaller drive moves it far less over corners than the first cut's did
-xtank tank_p tank_n coil l=36.4n q=30
+xtank tank_p tank_n coil l={tank_coil} q=30
 
 xmatch tank_p tank_n rf_out vss tx_match
 

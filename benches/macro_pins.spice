@@ -1,0 +1,14 @@
+* supply, trim pins at code 100 through 1 kohm, and the 50 ohm antenna
+vdd vdd 0 {vdd}
+
+rdata data_src data 1k
+
+vtrim2 trim2_src 0 {vdd}
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
+xdut data trim2 trim1 trim0 rf_out vdd 0 ook_tx
+rload rf_out 0 50

@@ -1,0 +1,184 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas.model_bench import prbs_edges, read_model_record, run_model  # noqa: E402
+from meas.model_fit import fit_decay, fit_growth, fit_lag, first_order_lag  # noqa: E402
+from meas.spectrum import occupied_bandwidth, power_spectrum, record_bandwidth  # noqa: E402
+from meas.wave import MeasureError  # noqa: E402
+
+SAMPLE_RATE = 2.5e9
+CARRIER = 450e6
+
+
+# occupied bandwidth
+
+def comb(width, count=201, samples=2 ** 19, seed=3):
+    """Equal tones spread evenly over width around the carrier, with random phases."""
+    time = np.arange(samples) / SAMPLE_RATE
+    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, count)
+    signal = np.zeros(samples)
+    for frequency, phase in zip(np.linspace(CARRIER - width / 2, CARRIER + width / 2, count), phases):
+        signal += np.cos(2 * np.pi * frequency * time + phase)
+    return time, signal
+
+
+def test_bandwidth_of_a_flat_comb():
+    # a flat spectrum over 20 MHz holds 99% of its power in 19.8 MHz
+    time, signal = comb(20e6)
+    bandwidth, lower, upper = record_bandwidth(time, signal, segment=32768)
+    assert bandwidth == pytest.approx(19.8e6, abs=0.3e6)
+    assert 0.5 * (lower + upper) == pytest.approx(CARRIER, abs=0.3e6)
+
+
+def test_bandwidth_doubles_with_the_comb():
+    narrow = record_bandwidth(*comb(10e6), segment=32768)[0]
+    wide = record_bandwidth(*comb(20e6), segment=32768)[0]
+    assert wide / narrow == pytest.approx(2, rel=0.05)
+
+
+def test_bandwidth_of_a_lone_tone_is_a_few_bins():
+    time = np.arange(2 ** 18) / SAMPLE_RATE
+    bandwidth = record_bandwidth(time, np.cos(2 * np.pi * CARRIER * time), segment=32768)[0]
+    assert bandwidth < 5 * SAMPLE_RATE / 32768
+
+
+def test_spectrum_keeps_parseval():
+    time, signal = comb(20e6)
+    frequencies, density = power_spectrum(time, signal, 32768)
+    power = np.sum(density) * (frequencies[1] - frequencies[0])
+    assert power == pytest.approx(np.mean(signal ** 2), rel=0.05)
+
+
+def test_spectrum_refuses_a_short_record():
+    time = np.arange(1000) / SAMPLE_RATE
+    with pytest.raises(MeasureError, match="segments"):
+        record_bandwidth(time, np.cos(2 * np.pi * CARRIER * time), segment=32768)
+
+
+def test_spectrum_refuses_a_missing_record():
+    with pytest.raises(MeasureError):
+        record_bandwidth(np.array([]), np.array([]), segment=32768)
+
+
+def test_spectrum_refuses_a_garbled_record():
+    time, signal = comb(20e6, samples=2 ** 17)
+    signal[500] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        record_bandwidth(time, signal, segment=16384)
+    time, signal = comb(20e6, samples=2 ** 17)
+    time[1000:] += 1e-12
+    with pytest.raises(MeasureError, match="uniformly"):
+        record_bandwidth(time, signal, segment=16384)
+
+
+def test_bandwidth_refuses_a_silent_record():
+    with pytest.raises(MeasureError, match="no power"):
+        occupied_bandwidth(np.arange(10.0), np.zeros(10))
+
+
+# fits
+
+STEP = 10e-12
+SETTLED = 0.6
+
+
+def logistic(time, kick, growth, closed):
+    after = np.clip(time - closed, 0, None)
+    return SETTLED / np.sqrt(1 + (SETTLED ** 2 / kick ** 2 - 1) * np.exp(-2 * growth * after))
+
+
+def test_growth_fit_returns_kick_and_rate():
+    time = np.arange(0, 30e-9, STEP)
+    for kick, growth in ((0.05, 1.2e9), (0.15, 2.4e9)):
+        found_kick, found_growth = fit_growth(time, logistic(time, kick, growth, 5e-9), SETTLED, 5e-9)
+        assert found_kick == pytest.approx(kick, rel=0.02)
+        assert found_growth == pytest.approx(growth, rel=0.02)
+
+
+def test_growth_fit_refuses_a_flat_envelope():
+    time = np.arange(0, 30e-9, STEP)
+    with pytest.raises(MeasureError):
+        fit_growth(time, np.full(time.size, 0.1), SETTLED, 5e-9)
+
+
+def test_decay_fit_returns_time_constant_and_onset():
+    time = np.arange(0, 30e-9, STEP)
+    for decay, onset in ((0.5e-9, 0.2e-9), (1.0e-9, 0.6e-9)):
+        start = 10e-9 + onset
+        amplitude = np.where(time < start, SETTLED, SETTLED * np.exp(-(time - start) / decay))
+        found_decay, found_onset = fit_decay(time, amplitude, SETTLED, 10e-9)
+        assert found_decay == pytest.approx(decay, rel=0.02)
+        assert found_onset == pytest.approx(onset, abs=0.02e-9)
+
+
+def test_decay_fit_refuses_an_envelope_that_stays_up():
+    time = np.arange(0, 30e-9, STEP)
+    with pytest.raises(MeasureError, match="30 dB"):
+        fit_decay(time, np.full(time.size, SETTLED), SETTLED, 10e-9)
+
+
+def test_lag_fit_returns_time_constant():
+    time = np.arange(0, 30e-9, STEP)
+    tank = logistic(time, 0.1, 1.5e9, 5e-9)
+    for lag in (0.3e-9, 0.6e-9):
+        output = first_order_lag(time, 0.7 * tank, lag)
+        assert fit_lag(time, tank, output, 0.7, 5e-9, 25e-9) == pytest.approx(lag, rel=0.02)
+
+
+# model record
+
+def test_model_record_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("time data envelope rf supply\n0 0 0 0 0\n1e-12 0 0 x 0\n")
+    with pytest.raises(MeasureError):
+        read_model_record(path)
+    path.write_text("time data envelope\n0 0 0\n1e-12 0 0\n")
+    with pytest.raises(MeasureError, match="not a model record"):
+        read_model_record(path)
+    with pytest.raises(MeasureError):
+        read_model_record(tmp_path / "missing.txt")
+
+
+def test_prbs_edges_follow_the_bits():
+    edges = prbs_edges([0, 1, 1, 0, 1])
+    assert [level for _, level in edges] == [1, 0, 1, 0]
+    assert [round(time * 1e9, 3) for time, _ in edges] == [120.0, 160.0, 180.0, 200.0]
+
+
+# the model's own equations, in icarus
+
+PARAMETERS = {"delay_on_s": 0.4e-9, "delay_off_s": 0.3e-9, "kick_v": 0.06, "growth_per_s": 1.5e9,
+              "settled_v": SETTLED, "decay_s": 0.5e-9, "match_gain": 0.5, "match_lag_s": 1e-12,
+              "supply_on_a": 5e-3, "supply_off_a": 1e-9, "edge_charge_c": 0.0}
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="icarus verilog is not installed")
+def test_model_start_up_and_decay_follow_the_equations(tmp_path):
+    parameters = dict(PARAMETERS, **{f"f_code{code}_hz": 440e6 + 5e6 * code for code in range(8)})
+    record = run_model(tmp_path, "model", [(10e-9, 1), (40e-9, 0)], 60e-9, 2, parameters, 10e-12, 1)
+    time, envelope = record["time"], record["envelope"]
+
+    # 90% of the settled output: ln((A^2/a0^2 - 1) / (1/0.81 - 1)) / (2 sigma) after the delay
+    expected = 10e-9 + 0.4e-9 + math.log((SETTLED ** 2 / 0.06 ** 2 - 1) / (1 / 0.81 - 1)) / (2 * 1.5e9)
+    reached = time[np.argmax(envelope >= 0.9 * 0.5 * SETTLED)]
+    assert reached == pytest.approx(expected, abs=30e-12)
+    assert envelope[time < 40e-9][-1] == pytest.approx(0.5 * SETTLED, rel=1e-3)
+
+    # decay by e after one time constant past the delay
+    level = np.interp(40e-9 + 0.3e-9 + 0.5e-9, time, envelope)
+    assert level == pytest.approx(0.5 * SETTLED / math.e, rel=0.02)
+
+    # carrier at the code's frequency, supply by state
+    busy = (time > 20e-9) & (time < 40e-9)
+    rising = np.flatnonzero((record["rf"][:-1] < 0) & (record["rf"][1:] >= 0) & busy[:-1])
+    assert (rising.size - 1) / (time[rising[-1]] - time[rising[0]]) == pytest.approx(450e6, rel=2e-3)
+    assert record["supply"][busy].mean() == pytest.approx(5e-3)
+    assert record["supply"][time < 10e-9].mean() == pytest.approx(1e-9)
