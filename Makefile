@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 
 STIMULUS := tests/cases/prbs7_50mbps.spice tests/cases/prbs7_100mbps.spice
 
-.PHONY: all deps stream stimulus test meas-test signoff gds layout-plot blocks keying channel idle stream100 match crossings plots clean
+.PHONY: all deps stream stimulus test meas-test signoff gds layout-plot blocks keying channel idle stream100 match flow crossings plots clean
 
 all: stream
 
@@ -52,6 +52,10 @@ doc/tx_core_layout.png: build/gds/tx_core.gds layout/plot.py
 # single benches at one corner, while designing
 keying channel idle stream100 match: gds
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# the trim search through the stock OpenROAD flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt --samples 0
 
 # block benches of the design review, at tt and ss_cold
 BLOCK_BENCHES := stack_gm switch_ron damp_ron driver_delay driver_idle core_tank
