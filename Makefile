@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 
 STIMULUS := tests/cases/prbs7_50mbps.spice tests/cases/prbs7_100mbps.spice
 
-.PHONY: all deps stream stimulus test meas-test signoff gds layout-plot blocks keying channel idle stream100 match flow crossings plots clean
+.PHONY: all deps stream stimulus test meas-test signoff gds layout-plot blocks keying channel idle stream100 match model flow crossings plots clean
 
 all: stream
 
@@ -50,7 +50,7 @@ doc/tx_core_layout.png: build/gds/tx_core.gds layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/tx_core.gds -rd png=$@
 
 # single benches at one corner, while designing
-keying channel idle stream100 match: gds
+keying channel idle stream100 match model: gds
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the trim search through the stock OpenROAD flow

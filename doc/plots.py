@@ -14,7 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.channel import measure_carrier
 from meas.envelope import carrier_frequency, envelope
+from meas.model_bench import read_model_record
 from meas.prbs import prbs
+from meas.spectrum import occupied_bandwidth, power_spectrum
 from meas.stream import measure_stream
 from meas.wave import read_wrdata
 
@@ -66,25 +68,75 @@ def channel_plot(run):
 
 
 def stream_plot(run):
-    wave = read_wrdata(run / "stream" / "tt" / "stream.txt")
-    time, rf_out = wave.time, wave.column("v(rf_out)")
-    _, _, sliced = measure_stream(time, rf_out, prbs("prbs7"), 100e-9, 50e6)
-    frequency = carrier_frequency(time, rf_out, 2.5e-6, 2.6e-6)
-    output = envelope(time, rf_out, frequency)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner, colour in (("tt", "C0"), ("ss_cold", "C2")):
+        wave = read_wrdata(run / "stream" / corner / "stream.txt")
+        time, rf_out = wave.time, wave.column("v(rf_out)")
+        _, _, sliced = measure_stream(time, rf_out, prbs("prbs7"), 100e-9, 50e6)
+        frequency = carrier_frequency(time, rf_out, 2.5e-6, 2.6e-6)
+        output = envelope(time, rf_out, frequency)
 
-    figure, axis = plt.subplots(figsize=(7, 3))
-    inside = (time >= 100e-9) & (time <= 900e-9)
-    axis.plot(time[inside] * 1e9, output[inside], label="envelope at rf_out")
-    axis.axhline(sliced["threshold"], color="k", linestyle="--", label="slicer threshold")
-    samples = 100e-9 + (np.arange(40) + sliced["phase"]) / 50e6
-    axis.plot(samples * 1e9, np.interp(samples, time, output), "rx", label="samples")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("V")
-    axis.set_title("stream at tt: first 40 bits of PRBS7 at 50 Mb/s")
+        # two bits a trace, from the first bit's data edge
+        period = 2 / 50e6
+        for start in 100e-9 + np.arange(63) * period:
+            inside = (time >= start) & (time <= start + period)
+            axis.plot((time[inside] - start) * 1e9, output[inside], color=colour, alpha=0.25, linewidth=0.8)
+        axis.plot([], [], color=colour, label=corner)
+        for bit in (0, 1):
+            axis.axvline((sliced["phase"] + bit) * 20, color=colour, linestyle=":")
+    axis.set_xlabel("time within two bits (ns)")
+    axis.set_ylabel("envelope at rf_out (V)")
+    axis.set_title("stream: PRBS7 at 50 Mb/s, eye with the slicer's sampling phase")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, loc="upper right")
+    axis.legend(fontsize=8, loc="center right")
     figure.tight_layout()
     figure.savefig(DOC / "stream.png", dpi=90)
+
+
+def model_plot(run):
+    folder = run / "model" / "tt"
+    wave = read_wrdata(folder / "keying.txt")
+    time, rf_out = wave.time, wave.column("v(rf_out)")
+    frequency = carrier_frequency(time, rf_out, 60e-9, 80e-9)
+    transistors = envelope(time, rf_out, frequency)
+    model = read_model_record(folder / "model_keying.txt")
+    modelled = envelope(model["time"], model["rf"], frequency)
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
+    for axis, (start, stop) in zip(axes, ((15e-9, 35e-9), (75e-9, 95e-9))):
+        inside = (time >= start) & (time <= stop)
+        axis.plot(time[inside] * 1e9, transistors[inside], label="transistors, extracted core")
+        inside = (model["time"] >= start) & (model["time"] <= stop)
+        axis.plot(model["time"][inside] * 1e9, modelled[inside], "--", label="model")
+        axis.set_xlabel("time (ns)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("envelope at rf_out (V)")
+    axes[0].set_title("rising edge at tt", fontsize=10)
+    axes[1].set_title("falling edge at tt", fontsize=10)
+    axes[1].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "model_keying.png", dpi=90)
+
+
+def spectrum_plot(run):
+    record = read_model_record(run / "model" / "tt" / "model_prbs15.txt")
+    frequencies, density = power_spectrum(record["time"], record["rf"], 65536)
+    bandwidth, lower, upper = occupied_bandwidth(frequencies, density)
+
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    band = (frequencies >= 100e6) & (frequencies <= 800e6)
+    level = 10 * np.log10(density[band] / density.max())
+    axis.plot(frequencies[band] / 1e6, level, linewidth=0.7)
+    axis.axvspan(lower / 1e6, upper / 1e6, color="grey", alpha=0.2,
+                 label=f"99% of the power, {bandwidth / 1e6:.0f} MHz")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power density (dB, peak at 0)")
+    axis.set_ylim(-90, 5)
+    axis.set_title("model at tt: PRBS15 at 50 Mb/s")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "spectrum.png", dpi=90)
 
 
 def main():
@@ -92,6 +144,8 @@ def main():
     keying_plot(run)
     channel_plot(run)
     stream_plot(run)
+    model_plot(run)
+    spectrum_plot(run)
 
 
 if __name__ == "__main__":
