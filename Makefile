@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 
 STIMULUS := tests/cases/prbs7_50mbps.spice tests/cases/prbs7_100mbps.spice
 
-.PHONY: all deps stream stimulus test meas-test signoff gds layout-plot blocks keying channel idle stream100 match model flow crossings plots clean
+.PHONY: all deps stream stimulus test meas-test signoff gds layout-plot blocks keying channel idle stream100 match model logic flow crossings plots clean
 
 all: stream
 
@@ -54,6 +54,10 @@ keying channel idle stream100 match model: gds
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the trim search through the stock OpenROAD flow
+# the trim search's testbench and reset test, once
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --samples 0
+
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt --samples 0
 
