@@ -9,5 +9,6 @@
 .include spice/tx_trim.spice
 .include spice/tx_kick.spice
 .include spice/tx_match.spice
+.include spice/tx_tap.spice
 
 .include benches/macro_pins.spice

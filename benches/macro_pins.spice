@@ -1,4 +1,5 @@
-* supply, trim pins at code 100 through 1 kohm, and the 50 ohm antenna
+* supply, trim pins at code 100 through 1 kohm, the carrier tap off as in bypass, and the
+* 50 ohm antenna
 vdd vdd 0 {vdd}
 
 rdata data_src data 1k
@@ -10,5 +11,11 @@ rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 
-xdut data trim2 trim1 trim0 rf_out vdd 0 ook_tx
+vtap_en tap_en_src 0 0
+rtap_en tap_en_src tap_en 1k
+
+xdut data trim2 trim1 trim0 tap_en rf_out tap vdd 0 ook_tx
 rload rf_out 0 50
+
+* the trim search's prescaler input and its wiring
+ctap tap 0 20f

@@ -22,6 +22,8 @@ xcore on on_b damp trim0 trim1 trim2 tank_p tank_n vdd 0 tx_core
 xtank tank_p tank_n coil l={tank_coil} q=30
 xmatch tank_p tank_n rf_out 0 tx_match
 rload rf_out 0 50
+xtap tank_n 0 tap vdd 0 tx_tap
+ctap tap 0 20f
 
 * estimated wire loads of the top level
 cw_on on 0 50f
