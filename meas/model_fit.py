@@ -4,8 +4,8 @@ from .envelope import first_reaching, interpolate_crossing, window_mean
 from .wave import MeasureError
 
 # growth is fitted between these fractions of the settled amplitude, above the kick's own
-# transient and below the compression that the saturating law takes over
-GROWTH_BAND = (0.25, 0.75)
+# transient and up to the 90% that start-up is timed at
+GROWTH_BAND = (0.25, 0.9)
 # decay is fitted from half the amplitude down to 30 dB below it
 DECAY_BAND = (0.5, 0.0316)
 # the match lag is searched over this range, in seconds
