@@ -1,8 +1,4 @@
-"""Draws the datasheet's plots from the run folders of one `signoff run signoff/ook_tx.toml`.
-
-Usage: python3 doc/plots.py [RUN_FOLDER]  (default build/signoff/ook_tx/spec)
-The PNG files it writes in doc/ are generated; rerun it after a new run rather than editing them.
-"""
+"""Generates the PNG files of doc/ from the run folders of one signoff run of signoff/ook_tx.toml."""
 import sys
 from pathlib import Path
 
@@ -39,14 +35,18 @@ def keying_plot(run):
     for axis, (start, stop) in zip(axes, ((15e-9, 40e-9), (75e-9, 110e-9))):
         inside = (data.time >= start) & (data.time <= stop)
         axis.plot(data.time[inside] * 1e9, data.column("v(data)")[inside] / 1.8 * 0.6, "k:", label="data (scaled)")
+    finish_edges(figure, axes, ("first rising edge", "falling edge, one zero bit, rising edge"), "keying.png")
+
+
+def finish_edges(figure, axes, titles, name):
+    for axis, title in zip(axes, titles):
         axis.set_xlabel("time (ns)")
         axis.grid(alpha=0.3)
+        axis.set_title(title, fontsize=10)
     axes[0].set_ylabel("envelope at rf_out (V)")
-    axes[0].set_title("first rising edge", fontsize=10)
-    axes[1].set_title("falling edge, one zero bit, rising edge", fontsize=10)
     axes[1].legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(DOC / "keying.png", dpi=90)
+    figure.savefig(DOC / name, dpi=90)
 
 
 def channel_plot(run):
@@ -108,14 +108,7 @@ def model_plot(run):
         axis.plot(time[inside] * 1e9, transistors[inside], label="transistors, extracted core")
         inside = (model["time"] >= start) & (model["time"] <= stop)
         axis.plot(model["time"][inside] * 1e9, modelled[inside], "--", label="model")
-        axis.set_xlabel("time (ns)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("envelope at rf_out (V)")
-    axes[0].set_title("rising edge at tt", fontsize=10)
-    axes[1].set_title("falling edge at tt", fontsize=10)
-    axes[1].legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(DOC / "model_keying.png", dpi=90)
+    finish_edges(figure, axes, ("rising edge at tt", "falling edge at tt"), "model_keying.png")
 
 
 def spectrum_plot(run):
