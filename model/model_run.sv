@@ -14,7 +14,7 @@ module model_run;
   logic       carrier;
 
   tx_model #(.STEP_S(STEP_S)) model (
-    .data(data), .trim(trim), .envelope_v(envelope_v), .rf_v(rf_v), .supply_a(supply_a),
+    .data(data), .trim(trim), .tap_en(1'b0), .envelope_v(envelope_v), .rf_v(rf_v), .supply_a(supply_a),
     .carrier(carrier)
   );
 

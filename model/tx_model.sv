@@ -1,12 +1,11 @@
 `timescale 1ps / 1fs
 
-// real-number model of ook_tx: envelope and carrier at rf_out, supply current, and a
-// squared carrier for the trim search's prescaler
 module tx_model #(
   parameter real STEP_S = 50e-12
 ) (
   input  logic       data,
   input  logic [2:0] trim,
+  input  logic       tap_en,
   output real        envelope_v,
   output real        rf_v,
   output real        supply_a,
@@ -88,9 +87,10 @@ module tx_model #(
     edge_charge = 0.0;
   end
 
-  // squared carrier while the tank swings above a tenth of its settled amplitude
+  // squared carrier from the tap, while it is on and the tank swings above a tenth of its
+  // settled amplitude
   logic running;
-  assign running = a > 0.1 * settled_v;
+  assign running = tap_en && a > 0.1 * settled_v;
 
   initial carrier = 1'b0;
   always begin

@@ -45,6 +45,7 @@ module tb_trim_search;
   tx_model #(.STEP_S(1e-9)) model (
     .data(force_on),
     .trim(trim),
+    .tap_en(force_on),
     .envelope_v(envelope_v),
     .rf_v(rf_v),
     .supply_a(supply_a),
