@@ -34,7 +34,7 @@ cw_tank_n tank_n 0 60f
 cw_rf_out rf_out 0 100f
 
 .control
-save v(on) v(on_b) v(tank_p) v(rf_out) i(vdd)
+save v(on) v(on_b) v(tank_p) v(tank_n) v(rf_out) i(vdd)
 let supply = @vdd[dc]
 set wr_singlescale
 set wr_vecnames
@@ -49,10 +49,10 @@ while code < 8
   alter vtrim1 dc = $&level
   let level = (code - 2 * floor(code / 2)) * supply
   alter vtrim0 dc = $&level
-  tran 20p 50n
-  linearize v(on) v(on_b) v(tank_p) v(rf_out) i(vdd)
+  tran 20p 100n
+  linearize v(on) v(on_b) v(tank_p) v(tank_n) v(rf_out) i(vdd)
   set record = core{$&code}.txt
-  wrdata $record v(on) v(on_b) v(tank_p) v(rf_out) i(vdd)
+  wrdata $record v(on) v(on_b) v(tank_p) v(tank_n) v(rf_out) i(vdd)
   let code = code + 1
 end
 .endc

@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 * the driver has a supply of its own, so its charge per edge is read apart from the core
 vdriver vdd_driver 0 {vdd}
 
-vdata data_source 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0)
+* a one, one zero bit and a one, as the keying deck has them
+vdata data_source 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 85n {vdd} 85.1n 0)
 rdata data_source data 1k
 xdriver data on on_b damp vdd_driver 0 tx_driver
 
@@ -34,7 +35,7 @@ cw_rf_out rf_out 0 100f
 
 .control
 save v(data) v(on) v(on_b) v(damp) i(vdriver)
-tran 10p 50n
+tran 10p 100n
 linearize v(data) v(on) v(on_b) v(damp) i(vdriver)
 set wr_singlescale
 set wr_vecnames

@@ -32,11 +32,12 @@ def data_pulses(time, data):
     return list(zip(rising, falling))
 
 
-def measure_keying(time, rf_out, data, tanks=None):
+def measure_keying(time, rf_out, data, tanks=None, output=None):
     """Start-up and decay of each data pulse.
 
     Returns the carrier frequency, one dictionary per pulse (rise, fall, amplitude, t_on,
-    t_off, window) and the tank amplitudes over the first pulse's settled window.
+    t_off, window) and the tank amplitudes over the first pulse's settled window. An
+    envelope given as output is used as it is, in place of the one measured from rf_out.
     """
     pulses = data_pulses(time, data)
 
@@ -46,7 +47,8 @@ def measure_keying(time, rf_out, data, tanks=None):
     if not np.isfinite(frequency):
         raise MeasureError(f"no carrier before the data edge at {first_fall * 1e9:.4g} ns")
     half_period = 0.5 / frequency
-    output = envelope(time, rf_out, frequency)
+    if output is None:
+        output = envelope(time, rf_out, frequency)
 
     bursts = []
     for index, (rise, fall) in enumerate(pulses):

@@ -11,10 +11,10 @@ from .channel import CODES, best_code, is_running, measure_carrier
 from .cli import report, run_directory
 from .envelope import data_edges, envelope, window_mean
 from .keying import PULSES, measure_keying
-from .model_fit import (crossing, edge_charge, fit_decay, fit_growth, fit_lag, settled_amplitude,
-                        switch_times)
+from .model_fit import (edge_charge, fit_decay, fit_growth, fit_lag, period_mean, recovery_time,
+                        settled_amplitude, switch_times)
 from .prbs import prbs
-from .spectrum import record_bandwidth
+from .spectrum import harmonic_dbc, record_bandwidth
 from .stream import measure_stream
 from .wave import MeasureError, read_wrdata
 
@@ -34,6 +34,14 @@ PRBS_RATE = 50e6
 PRBS_LEAD = 100e-9
 PRBS_TAIL = 60e-9
 SPECTRUM_SEGMENT = 65536
+# the occupied bandwidth is taken below one and a half carriers, which leaves the harmonics
+# to the spurious emissions
+SPECTRUM_SPAN = 1.5 * 450e6
+
+# the tank's common mode is read once the switches' own transient has passed; a recovery
+# slower than the ceiling is taken as none
+COMMON_SETTLE = 5e-9
+COMMON_TAU_CEILING = 1e-3
 
 # icarus warns and goes on with a default where a plusarg does not parse
 ICARUS_FAILING = ("error", "fatal", "warning")
@@ -85,31 +93,30 @@ def measure_driver(folder, supply):
     current = -wave.column("i(vdriver)")
     try:
         rising, falling = data_edges(time, wave.column("v(data)"))
-        if len(rising) != 1 or len(falling) != 1:
+        if len(rising) != 2 or len(falling) != 2:
             raise MeasureError(f"{len(rising)} rising and {len(falling)} falling data edges where "
-                               "the driver bench has one each")
+                               "the driver bench has two each")
         closed, opened = switch_times(time, on, on_b, supply, rising[0])
         leakage = window_mean(time, current, rising[0] - 3e-9, rising[0] - 0.5e-9)
-        charge = edge_charge(time, current, [rising[0], falling[0]], leakage)
+        charge = edge_charge(time, current, sorted(rising + falling), leakage)
     except MeasureError as error:
         raise wave.error(error) from None
-    replay = replay_sources(time, {"on": on, "on_b": on_b, "damp": damp}, [rising[0], falling[0]])
+    replay = replay_sources(time, {"on": on, "on_b": on_b, "damp": damp}, sorted(rising + falling))
     return {"delay_on": closed - rising[0], "delay_off": opened - falling[0], "leakage": leakage,
             "edge_charge": charge, "replay": replay}
 
 
 def replay_sources(time, signals, edges):
     """PWL sources that replay the driver's outputs over each edge, then hold their mean."""
-    bounds = [0.0] + [edge + REPLAY_WINDOW[0] for edge in edges] + [time[-1]]
+    starts = [edge + REPLAY_WINDOW[0] for edge in edges] + [time[-1]]
     lines = []
     for name, values in signals.items():
-        points = [(0.0, values[0])]
+        points = [(0.0, values[0]), (starts[0] - time[1], values[0])]
         for number, edge in enumerate(edges):
-            inside = (time >= edge + REPLAY_WINDOW[0]) & (time <= edge + REPLAY_WINDOW[1])
+            inside = (time >= starts[number]) & (time <= edge + REPLAY_WINDOW[1])
             points += list(zip(time[inside], values[inside]))
-            level = window_mean(time, values, edge + REPLAY_SETTLE, bounds[number + 2])
-            points.append((edge + REPLAY_SETTLE, level))
-        points.append((time[-1], points[-1][1]))
+            level = window_mean(time, values, edge + REPLAY_SETTLE, starts[number + 1])
+            points += [(edge + REPLAY_SETTLE, level), (starts[number + 1] - time[1], level)]
         text = [f"{t:.6e} {v:.6e}" for t, v in points]
         lines.append(f"v{name} {name}_source 0 pwl(")
         lines.extend("+ " + " ".join(text[first:first + 4]) for first in range(0, len(text), 4))
@@ -132,28 +139,48 @@ def measure_core(folder, supply):
         raise MeasureError(f"the carrier does not run at codes {stopped}, so f(code) is incomplete")
     code = best_code(frequencies, running)
 
+    # the loop acts on the difference of the tank nodes, and the common mode holds the state
+    # that the next burst starts from
     wave = records[code]
     time, frequency = wave.time, frequencies[code]
     on, on_b = wave.column("v(on)"), wave.column("v(on_b)")
-    tank = envelope(time, wave.column("v(tank_p)"), frequency)
-    output = envelope(time, wave.column("v(rf_out)"), frequency)
+    tank_p, tank_n = wave.column("v(tank_p)"), wave.column("v(tank_n)")
+    tank = envelope(time, (tank_p - tank_n) / 2, frequency)
+    common = period_mean(time, (tank_p + tank_n) / 2, frequency)
+    rf_out = wave.column("v(rf_out)")
+    output = envelope(time, rf_out, frequency)
     current = -wave.column("i(vdd)")
     try:
         closed, opened = switch_times(time, on, on_b, supply, time[0])
+        closed_again, opened_again = switch_times(time, on, on_b, supply, opened)
         stop = opened - 0.5 / frequency
         settled_tank = settled_amplitude(time, tank, stop)
         settled_output = settled_amplitude(time, output, stop)
-        kick, growth = fit_growth(time, tank, settled_tank, closed)
+        kick_idle, growth_idle = fit_growth(time, tank, settled_tank, closed)
         decay, onset = fit_decay(time, tank, settled_tank, opened)
         gain = settled_output / settled_tank
         lag = fit_lag(time, tank, output, gain, closed, stop)
+        kick_zero, growth_zero = fit_growth(time, tank, settled_tank, closed_again)
+
+        common_idle = window_mean(time, common, closed - 3e-9, closed - 0.5e-9)
+        common_open = window_mean(time, common, opened + COMMON_SETTLE, opened + COMMON_SETTLE + 1e-9)
+        common_before = window_mean(time, common, closed_again - 1.5e-9, closed_again - 0.5e-9)
+        tau = recovery_time(common_open, common_before, common_idle,
+                            closed_again - 1e-9 - (opened + COMMON_SETTLE + 0.5e-9))
+        tau = min(tau, COMMON_TAU_CEILING)
+        common_zero = common_idle + (common_open - common_idle) * np.exp(-(closed_again - opened) / tau)
+
         supply_on = settled_amplitude(time, current, stop)
         leakage = window_mean(time, current, closed - 3e-9, closed - 0.5e-9)
+        harmonic = harmonic_dbc(time, rf_out, frequency, stop - 20e-9, stop)
     except MeasureError as error:
         raise wave.error(error) from None
-    return {"code": code, "frequencies": frequencies, "kick": kick, "growth": growth,
-            "settled": settled_tank, "decay": decay, "onset": onset, "gain": gain, "lag": lag,
-            "supply_on": supply_on, "leakage": leakage}
+    return {"code": code, "frequencies": frequencies, "kick_idle": kick_idle,
+            "growth_idle": growth_idle, "kick_zero": kick_zero, "growth_zero": growth_zero,
+            "common_idle": common_idle, "common_open": common_open, "common_zero": common_zero,
+            "common_tau": tau, "settled": settled_tank, "decay": decay, "onset": onset,
+            "gain": gain, "lag": lag, "supply_on": supply_on, "leakage": leakage,
+            "harmonic": harmonic}
 
 
 def model_parameters(driver, core):
@@ -161,8 +188,14 @@ def model_parameters(driver, core):
         "delay_on_s": driver["delay_on"],
         # a decay that starts before the switches open starts no earlier than the data edge
         "delay_off_s": max(0.0, driver["delay_off"] + core["onset"]),
-        "kick_v": core["kick"],
-        "growth_per_s": core["growth"],
+        "kick_idle_v": core["kick_idle"],
+        "growth_idle_per_s": core["growth_idle"],
+        "kick_zero_v": core["kick_zero"],
+        "growth_zero_per_s": core["growth_zero"],
+        "common_idle_v": core["common_idle"],
+        "common_open_v": core["common_open"],
+        "common_zero_v": core["common_zero"],
+        "common_tau_s": core["common_tau"],
         "settled_v": core["settled"],
         "decay_s": core["decay"],
         "match_gain": core["gain"],
@@ -263,9 +296,12 @@ def main():
         if not found:
             raise MeasureError("the keying deck printed no trim code")
 
+        # the model's envelope already stands for the one-period average that its parameters
+        # were fitted on, so it is measured as it is
         model = run_model(folder, "model_keying", keying_edges(keyed.time, data), keyed.time[-1],
                           core["code"], parameters, KEYING_STEP, 1)
-        _, modelled, _ = measure_keying(model["time"], model["rf"], model["data"])
+        _, modelled, _ = measure_keying(model["time"], model["rf"], model["data"],
+                                        output=model["envelope"])
         if len(transistor) != PULSES or len(modelled) != PULSES:
             raise MeasureError(f"{len(transistor)} pulses on transistors and {len(modelled)} on the "
                                f"model where the keying stimulus has {PULSES}")
@@ -277,7 +313,8 @@ def main():
         stream = run_model(folder, "model_prbs15", prbs_edges(bits), stop, core["code"], parameters,
                            PRBS_STEP, PRBS_DECIMATE)
         bit_errors, opening, _ = measure_stream(stream["time"], stream["rf"], bits, PRBS_LEAD, PRBS_RATE)
-        bandwidth, lower, upper = record_bandwidth(stream["time"], stream["rf"], 0.99, SPECTRUM_SEGMENT)
+        bandwidth, lower, upper = record_bandwidth(stream["time"], stream["rf"], 0.99, SPECTRUM_SEGMENT,
+                                                   SPECTRUM_SPAN)
         print(f"99% band {lower / 1e6:.2f} to {upper / 1e6:.2f} MHz", file=sys.stderr)
         busy = (stream["time"] >= PRBS_LEAD) & (stream["time"] <= PRBS_LEAD + len(bits) / PRBS_RATE)
         power = supply * stream["supply"][busy].mean()
@@ -295,14 +332,20 @@ def main():
             ("transistor_code", int(found.group(1))),
             ("delay_on_ns", parameters["delay_on_s"] * 1e9),
             ("delay_off_ns", parameters["delay_off_s"] * 1e9),
-            ("kick_mv", parameters["kick_v"] * 1e3),
-            ("growth_per_ns", parameters["growth_per_s"] * 1e-9),
+            ("kick_idle_mv", parameters["kick_idle_v"] * 1e3),
+            ("growth_idle_per_ns", parameters["growth_idle_per_s"] * 1e-9),
+            ("kick_zero_mv", parameters["kick_zero_v"] * 1e3),
+            ("growth_zero_per_ns", parameters["growth_zero_per_s"] * 1e-9),
+            ("common_idle_v", parameters["common_idle_v"]),
+            ("common_open_v", parameters["common_open_v"]),
+            ("common_tau_us", parameters["common_tau_s"] * 1e6),
             ("settled_tank_v", parameters["settled_v"]),
             ("decay_ns", parameters["decay_s"] * 1e9),
             ("match_gain", parameters["match_gain"]),
             ("match_lag_ns", parameters["match_lag_s"] * 1e9),
             ("supply_on_ma", parameters["supply_on_a"] * 1e3),
             ("edge_charge_pc", parameters["edge_charge_c"] * 1e12),
+            ("harmonic2_dbc", core["harmonic"]),
         ]
         figures += [(f"f_code{code}_mhz", parameters[f"f_code{code}_hz"] / 1e6) for code in range(CODES)]
         return figures

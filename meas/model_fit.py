@@ -131,3 +131,22 @@ def fit_lag(time, tank_envelope, output_envelope, gain, start, stop):
 
 def settled_amplitude(time, amplitude_envelope, stop, length=20e-9):
     return window_mean(time, amplitude_envelope, stop - length, stop)
+
+
+def period_mean(time, values, frequency):
+    """Mean over one carrier period centred on each sample, which removes the carrier."""
+    width = max(1, int(round(1 / (frequency * (time[1] - time[0])))))
+    kernel = np.ones(width) / width
+    padded = np.concatenate((np.full(width, values[0]), values, np.full(width, values[-1])))
+    return np.convolve(padded, kernel, mode="same")[width:-width]
+
+
+def recovery_time(first, second, idle, interval):
+    """Time constant of an exponential approach to idle that moves first to second in interval.
+
+    A level that does not move toward idle has no finite time constant, and gives inf.
+    """
+    ratio = (second - idle) / (first - idle)
+    if not 0 < ratio < 1:
+        return float("inf")
+    return -interval / np.log(ratio)

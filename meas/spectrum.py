@@ -59,6 +59,26 @@ def occupied_bandwidth(frequencies, density, fraction=0.99):
     return upper - lower, lower, upper
 
 
-def record_bandwidth(time, signal, fraction=0.99, segment=65536):
+def record_bandwidth(time, signal, fraction=0.99, segment=65536, highest=None):
+    """Occupied bandwidth of a record, over the spectrum below highest where it is given."""
     frequencies, density = power_spectrum(time, signal, segment)
+    if highest is not None:
+        inside = frequencies <= highest
+        frequencies, density = frequencies[inside], density[inside]
     return occupied_bandwidth(frequencies, density, fraction)
+
+
+def harmonic_dbc(time, signal, frequency, start, stop, order=2):
+    """Level of a harmonic against the fundamental, over whole periods in [start, stop]."""
+    periods = np.floor((stop - start) * frequency)
+    if periods < 4:
+        raise MeasureError(f"{periods:.0f} carrier periods between {start * 1e9:.4g} and "
+                           f"{stop * 1e9:.4g} ns")
+    inside = (time >= start) & (time < start + periods / frequency)
+    piece = signal[inside] - signal[inside].mean()
+    moment = time[inside]
+
+    def tone(harmonic):
+        return np.abs(np.sum(piece * np.exp(-2j * np.pi * harmonic * frequency * moment)))
+
+    return 20 * np.log10(tone(order) / tone(1))

@@ -15,8 +15,14 @@ module tx_model #(
   // one corner's parameters, fitted from the block benches and given as plusargs
   real delay_on_s = 0.3e-9;
   real delay_off_s = 0.3e-9;
-  real kick_v = 0.1;
-  real growth_per_s = 1.5e9;
+  real kick_idle_v = 0.1;
+  real growth_idle_per_s = 1.5e9;
+  real kick_zero_v = 0.1;
+  real growth_zero_per_s = 1.5e9;
+  real common_idle_v = 1.6;
+  real common_open_v = 0.8;
+  real common_zero_v = 0.8;
+  real common_tau_s = 1e-6;
   real settled_v = 0.6;
   real decay_s = 0.5e-9;
   real match_gain = 1.0;
@@ -26,11 +32,24 @@ module tx_model #(
   real edge_charge_c = 1e-12;
   real f_code_hz [0:7];
 
+  // tank amplitude a, tank common mode, output y at rf_out, carrier phase
+  real a = 0.0;
+  real common;
+  real y = 0.0;
+  real phase = 0.0;
+  real edge_charge = 0.0;
+
   initial begin
     void'($value$plusargs("delay_on_s=%f", delay_on_s));
     void'($value$plusargs("delay_off_s=%f", delay_off_s));
-    void'($value$plusargs("kick_v=%f", kick_v));
-    void'($value$plusargs("growth_per_s=%f", growth_per_s));
+    void'($value$plusargs("kick_idle_v=%f", kick_idle_v));
+    void'($value$plusargs("growth_idle_per_s=%f", growth_idle_per_s));
+    void'($value$plusargs("kick_zero_v=%f", kick_zero_v));
+    void'($value$plusargs("growth_zero_per_s=%f", growth_zero_per_s));
+    void'($value$plusargs("common_idle_v=%f", common_idle_v));
+    void'($value$plusargs("common_open_v=%f", common_open_v));
+    void'($value$plusargs("common_zero_v=%f", common_zero_v));
+    void'($value$plusargs("common_tau_s=%f", common_tau_s));
     void'($value$plusargs("settled_v=%f", settled_v));
     void'($value$plusargs("decay_s=%f", decay_s));
     void'($value$plusargs("match_gain=%f", match_gain));
@@ -40,10 +59,11 @@ module tx_model #(
     void'($value$plusargs("edge_charge_c=%f", edge_charge_c));
     for (int code = 0; code < 8; code++) begin
       real frequency;
-      frequency = 450e6 * (1.0 + 0.016 * (3.5 - code));
+      frequency = 450e6 * (1.0 + 0.016 * (code - 3.5));
       void'($value$plusargs($sformatf("f_code%0d_hz=%%f", code), frequency));
       f_code_hz[code] = frequency;
     end
+    common = common_idle_v;
   end
 
   // switches closed: the data edge after the driver's delay
@@ -52,17 +72,26 @@ module tx_model #(
     if (data) switched <= #(delay_on_s * 1e12) 1'b1;
     else switched <= #(delay_off_s * 1e12) 1'b0;
 
-  // tank amplitude a at tank_p, output y at rf_out, carrier phase
-  real a = 0.0;
-  real y = 0.0;
-  real phase = 0.0;
-  real edge_charge = 0.0;
+  // the supply edge kicks the tank and sets the carrier's phase; the kick and the growth
+  // that follows depend on how far the tank's common mode has recovered since the last burst,
+  // from common_zero_v one zero bit after a burst to common_idle_v after a long zero
+  real growth_per_s;
 
-  // the supply edge kicks the tank, and the kick sets the carrier's phase
   always @(posedge switched) begin
-    if (a < kick_v) a = kick_v;
+    real recovered;
+    real kick;
+    recovered = 1.0;
+    if (common_idle_v - common_zero_v > 1e-3)
+      recovered = (common - common_zero_v) / (common_idle_v - common_zero_v);
+    if (recovered < 0.0) recovered = 0.0;
+    if (recovered > 1.0) recovered = 1.0;
+    kick = kick_zero_v + recovered * (kick_idle_v - kick_zero_v);
+    growth_per_s = growth_zero_per_s + recovered * (growth_idle_per_s - growth_zero_per_s);
+    if (a < kick) a = kick;
     phase = 0.0;
   end
+
+  always @(negedge switched) common = common_open_v;
 
   always @(data) edge_charge = edge_charge + edge_charge_c;
 
@@ -70,9 +99,11 @@ module tx_model #(
     if (switched)
       // da/dt = sigma a (1 - a^2/A^2), solved exactly over one step
       a = settled_v * a / $sqrt(a * a + (settled_v * settled_v - a * a) * $exp(-2.0 * growth_per_s * STEP_S));
-    else
-      // damped tank
+    else begin
+      // damped tank, and the common mode relaxing toward idle
       a = a * $exp(-STEP_S / decay_s);
+      common = common_idle_v + (common - common_idle_v) * $exp(-STEP_S / common_tau_s);
+    end
 
     // first-order lag of the match
     y = y + (match_gain * a - y) * (1.0 - $exp(-STEP_S / match_lag_s));

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from meas.model_bench import prbs_edges, read_model_record, run_model  # noqa: E402
 from meas.model_fit import fit_decay, fit_growth, fit_lag, first_order_lag  # noqa: E402
-from meas.spectrum import occupied_bandwidth, power_spectrum, record_bandwidth  # noqa: E402
+from meas.model_fit import recovery_time  # noqa: E402
+from meas.spectrum import harmonic_dbc, occupied_bandwidth, power_spectrum, record_bandwidth  # noqa: E402
 from meas.wave import MeasureError  # noqa: E402
 
 SAMPLE_RATE = 2.5e9
@@ -48,6 +48,23 @@ def test_bandwidth_of_a_lone_tone_is_a_few_bins():
     time = np.arange(2 ** 18) / SAMPLE_RATE
     bandwidth = record_bandwidth(time, np.cos(2 * np.pi * CARRIER * time), segment=32768)[0]
     assert bandwidth < 5 * SAMPLE_RATE / 32768
+
+
+def test_bandwidth_span_leaves_out_a_harmonic():
+    time, signal = comb(20e6)
+    signal = signal + 3 * np.cos(2 * np.pi * 2 * CARRIER * time)
+    assert record_bandwidth(time, signal, segment=32768)[0] > 400e6
+    bandwidth = record_bandwidth(time, signal, segment=32768, highest=1.5 * CARRIER)[0]
+    assert bandwidth == pytest.approx(19.8e6, abs=0.3e6)
+
+
+def test_harmonic_level():
+    time = np.arange(0, 40e-9, 10e-12)
+    for level in (-20.0, -35.0):
+        signal = np.cos(2 * np.pi * CARRIER * time) + 10 ** (level / 20) * np.cos(4 * np.pi * CARRIER * time + 1)
+        assert harmonic_dbc(time, signal, CARRIER, 5e-9, 35e-9) == pytest.approx(level, abs=0.1)
+    with pytest.raises(MeasureError, match="periods"):
+        harmonic_dbc(time, np.cos(2 * np.pi * CARRIER * time), CARRIER, 5e-9, 10e-9)
 
 
 def test_spectrum_keeps_parseval():
@@ -125,6 +142,12 @@ def test_decay_fit_refuses_an_envelope_that_stays_up():
         fit_decay(time, np.full(time.size, SETTLED), SETTLED, 10e-9)
 
 
+def test_recovery_time():
+    assert recovery_time(0.8, 1.6 - 0.8 * np.exp(-2), 1.6, 20e-9) == pytest.approx(10e-9)
+    assert recovery_time(0.8, 0.8, 1.6, 20e-9) == float("inf")
+    assert recovery_time(0.8, 0.7, 1.6, 20e-9) == float("inf")
+
+
 def test_lag_fit_returns_time_constant():
     time = np.arange(0, 30e-9, STEP)
     tank = logistic(time, 0.1, 1.5e9, 5e-9)
@@ -155,21 +178,29 @@ def test_prbs_edges_follow_the_bits():
 
 # the model's own equations, in icarus
 
-PARAMETERS = {"delay_on_s": 0.4e-9, "delay_off_s": 0.3e-9, "kick_v": 0.06, "growth_per_s": 1.5e9,
-              "settled_v": SETTLED, "decay_s": 0.5e-9, "match_gain": 0.5, "match_lag_s": 1e-12,
-              "supply_on_a": 5e-3, "supply_off_a": 1e-9, "edge_charge_c": 0.0}
+PARAMETERS = {"delay_on_s": 0.4e-9, "delay_off_s": 0.3e-9, "kick_idle_v": 0.06,
+              "growth_idle_per_s": 1.5e9, "kick_zero_v": 0.02, "growth_zero_per_s": 1.0e9,
+              "common_idle_v": 1.6, "common_open_v": 0.8, "common_zero_v": 0.8,
+              "common_tau_s": 1e-3, "settled_v": SETTLED, "decay_s": 0.5e-9, "match_gain": 0.5,
+              "match_lag_s": 1e-12, "supply_on_a": 5e-3, "supply_off_a": 1e-9, "edge_charge_c": 0.0}
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="icarus verilog is not installed")
+def reaching(kick, growth):
+    """90% of the settled output after the switches close: ln((A^2/a0^2 - 1) / (1/0.81 - 1)) / (2 sigma)."""
+    return math.log((SETTLED ** 2 / kick ** 2 - 1) / (1 / 0.81 - 1)) / (2 * growth)
+
+
 def test_model_start_up_and_decay_follow_the_equations(tmp_path):
     parameters = dict(PARAMETERS, **{f"f_code{code}_hz": 440e6 + 5e6 * code for code in range(8)})
-    record = run_model(tmp_path, "model", [(10e-9, 1), (40e-9, 0)], 60e-9, 2, parameters, 10e-12, 1)
+    edges = [(10e-9, 1), (40e-9, 0), (60e-9, 1), (90e-9, 0)]
+    record = run_model(tmp_path, "model", edges, 110e-9, 2, parameters, 10e-12, 1)
     time, envelope = record["time"], record["envelope"]
 
-    # 90% of the settled output: ln((A^2/a0^2 - 1) / (1/0.81 - 1)) / (2 sigma) after the delay
-    expected = 10e-9 + 0.4e-9 + math.log((SETTLED ** 2 / 0.06 ** 2 - 1) / (1 / 0.81 - 1)) / (2 * 1.5e9)
-    reached = time[np.argmax(envelope >= 0.9 * 0.5 * SETTLED)]
-    assert reached == pytest.approx(expected, abs=30e-12)
+    # from idle, then one zero bit after a burst, when the common mode has not recovered
+    for rise, kick, growth in ((10e-9, 0.06, 1.5e9), (60e-9, 0.02, 1.0e9)):
+        after = time > rise
+        reached = time[after][np.argmax(envelope[after] >= 0.9 * 0.5 * SETTLED)]
+        assert reached == pytest.approx(rise + 0.4e-9 + reaching(kick, growth), abs=30e-12)
     assert envelope[time < 40e-9][-1] == pytest.approx(0.5 * SETTLED, rel=1e-3)
 
     # decay by e after one time constant past the delay
@@ -182,3 +213,17 @@ def test_model_start_up_and_decay_follow_the_equations(tmp_path):
     assert (rising.size - 1) / (time[rising[-1]] - time[rising[0]]) == pytest.approx(450e6, rel=2e-3)
     assert record["supply"][busy].mean() == pytest.approx(5e-3)
     assert record["supply"][time < 10e-9].mean() == pytest.approx(1e-9)
+
+
+def test_model_common_mode_recovers_toward_the_idle_kick(tmp_path):
+    # halfway recovered after a zero of one time constant times ln 2
+    parameters = dict(PARAMETERS, common_tau_s=20e-9 / math.log(2),
+                      **{f"f_code{code}_hz": 450e6 for code in range(8)})
+    parameters["common_zero_v"] = 0.8
+    record = run_model(tmp_path, "model", [(10e-9, 1), (40e-9, 0), (60e-9, 1)], 90e-9, 0,
+                       parameters, 10e-12, 1)
+    time, envelope = record["time"], record["envelope"]
+    after = time > 60e-9
+    reached = time[after][np.argmax(envelope[after] >= 0.9 * 0.5 * SETTLED)]
+    kick, growth = 0.5 * (0.06 + 0.02), 0.5 * (1.5e9 + 1.0e9)
+    assert reached == pytest.approx(60e-9 + 0.4e-9 + reaching(kick, growth), abs=50e-12)
