@@ -149,3 +149,61 @@ ci run would have taken about 40 minutes on 8 cores. The keying record was short
 and 40 ns ones, the channel record to 60 ns a code and the trim sweep to 45 ns a code, and the
 time step went from 10 to 20 ps, which moved the carrier by 0.01%. A keying run on the
 extracted core now takes 52 s and a channel run 47 s.
+
+Model parameters passed as Python reprs
+---------------------------------------
+The first model bench passed its fitted parameters to Icarus as NumPy reprs
+(``np.float64(...)``). Icarus warned that each was not a real value and went on with the
+defaults, so the model ran on made-up parameters and its record ended at time zero. Parameters
+are now written as plain numbers, and any Icarus warning fails the bench.
+
+Model decay starting before the data edge
+-----------------------------------------
+The first planted model fault (the last damp stage with its widths swapped) released the
+damping switch early, and the decay fitted on the core bench started 0.9 ns before the switches
+opened. The model's switch-open delay became -0.6 ns, which Icarus took as a delay that never
+ends, so the model's envelope never fell. The delay is now held at zero or more, because a
+decay cannot start before its data edge. That fault moved no model figure past its limit
+(model decay 5.8 ns at tt against 6 ns), so the planted model fault is the narrow pull-up of
+the last on stage, which the model catches at 9.46 ns at ss_cold.
+
+Model growth read from the common-mode step
+-------------------------------------------
+The first fit read the growth of the envelope at tank_p alone. At a rising edge from idle the
+tank's common mode falls from 1.69 V to about 0.9 V, and that step alone has an envelope of
+about 0.5 V, so the fitted growth rate (about 3 per ns at tt, ss_hot and ff_hot) came from the
+envelope detector and the step, not from the loop. The kick, the growth, the decay and the
+match lag are now fitted on half the difference of tank_p and tank_n.
+
+Model start-up after one zero bit
+---------------------------------
+The model started every burst from the kick that follows a long zero. On transistors the tank's
+common mode is still near 0.84 V one zero bit after a burst (1.57 V at idle, ss_hot), and that
+edge starts in 3.15 to 3.25 ns against 1.95 ns from idle, so the model was 1.46 ns fast at
+ss_hot. The driver and core block benches now key a one, one zero bit and a one. The model
+carries the common mode, which relaxes toward idle while the switches are open, and sets the
+kick and the growth rate at each edge between their values from idle and after one zero bit.
+The model's error at ss_hot fell to 0.31 ns.
+
+Model envelope averaged twice
+-----------------------------
+The model's parameters are fitted on envelopes averaged over one carrier period, and its
+output was then measured through the same average again, which made the model's start-up 0.2 to
+0.4 ns slow and its decay about 0.4 ns long. The model's own envelope is now measured as it is.
+At tt the model's decay went from 4.64 to 4.12 ns against 4.27 ns on transistors.
+
+Replayed switch gates held on a ramp
+------------------------------------
+The core bench replays the driver's outputs edge by edge and then holds their mean. The held
+level was followed directly by the next edge's first sample, so the gate voltage ramped across
+the whole burst (on fell from 1.80 to 1.70 V over 28 ns at tt), and the settled figures were
+read with the gates about 0.1 V low. The held level is now repeated up to the next edge.
+
+Occupied bandwidth set by the second harmonic
+---------------------------------------------
+Taken over the whole spectrum, the 99% bandwidth of a transistor record is set by the second
+harmonic at rf_out (-20.2 dBc at tt in the core bench), which holds more than the 0.5% upper
+tail, and it read 565 MHz on the keying record at tt, against 245 MHz for the first model,
+which has no harmonic. The
+bandwidth is now taken below 1.5 times the carrier, which leaves the harmonics to the spurious
+emissions, and the core bench prints the second harmonic beside it.
