@@ -11,7 +11,8 @@ rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 
-vtap_en tap_en_src 0 0
+* a PWL held at 0, so a bench can raise tap_en with alter @vtap_en[pwl]
+vtap_en tap_en_src 0 pwl(0 0)
 rtap_en tap_en_src tap_en 1k
 
 xdut data trim2 trim1 trim0 tap_en rf_out tap vdd 0 ook_tx

@@ -1,24 +1,24 @@
-tap: squared carrier at the tap output, with the tap off and then on
+tap: squared carrier at the tap output, with the tap off and then raised together with data
 .include benches/macro_fixture.spice
 
 vdata data_src 0 pwl(0 0 5n 0 5.1n {vdd})
 
 .control
-save v(rf_out) v(tap) i(vdd)
+save v(rf_out) v(tap) v(tap_en) i(vdd) v(xdut.xtap.gate) v(xdut.xtap.square) v(xdut.xtap.head)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let supply = @vdd[dc]
 
 * off, as in every other bench
-tran 20p 65n
-linearize v(rf_out) v(tap) i(vdd)
-wrdata tap_off.txt v(rf_out) v(tap) i(vdd)
+tran 20p 125n
+linearize v(rf_out) v(tap) v(tap_en) i(vdd) v(xdut.xtap.gate) v(xdut.xtap.square) v(xdut.xtap.head)
+wrdata tap_off.txt v(rf_out) v(tap) v(tap_en) i(vdd) v(xdut.xtap.gate) v(xdut.xtap.square) v(xdut.xtap.head)
 
-* on, as during the trim search
-alter vtap_en dc = $&supply
-tran 20p 65n
-linearize v(rf_out) v(tap) i(vdd)
-wrdata tap_on.txt v(rf_out) v(tap) i(vdd)
+* tap_en follows data from the off state, as force_on drives both in the trim search
+let enable = @vdata[pwl]
+alter @vtap_en[pwl] = enable
+tran 20p 125n
+linearize v(rf_out) v(tap) v(tap_en) i(vdd) v(xdut.xtap.gate) v(xdut.xtap.square) v(xdut.xtap.head)
+wrdata tap_on.txt v(rf_out) v(tap) v(tap_en) i(vdd) v(xdut.xtap.gate) v(xdut.xtap.square) v(xdut.xtap.head)
 .endc
 .end

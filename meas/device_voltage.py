@@ -30,11 +30,11 @@ def net_voltage(nets, name, length):
     return voltage
 
 
-def device_peaks(nets, devices=DEVICES):
-    """Largest voltage between any two terminals of each device, over the whole record.
+def device_peaks(nets, devices=DEVICES, terminals=TERMINALS):
+    """Largest voltage between any two of the given terminals of each device, over the whole record.
 
     nets maps net names to waveforms on one time grid; vss is ground unless it is given.
-    Returns {device: (peak, (terminal, terminal))}, the pair ordered as in TERMINALS.
+    Returns {device: (peak, (terminal, terminal))}, the pair ordered as in terminals.
     """
     lengths = {np.size(voltage) for voltage in nets.values()}
     if len(lengths) != 1 or 0 in lengths:
@@ -42,14 +42,14 @@ def device_peaks(nets, devices=DEVICES):
     length = lengths.pop()
 
     peaks = {}
-    for device, terminals in devices.items():
-        missing = [terminal for terminal in TERMINALS if terminal not in terminals]
+    for device, connected in devices.items():
+        missing = [terminal for terminal in terminals if terminal not in connected]
         if missing:
             raise MeasureError(f"{device} has no {' or '.join(missing)} net")
         worst = None
-        for first, second in itertools.combinations(TERMINALS, 2):
-            across = (net_voltage(nets, terminals[first], length)
-                      - net_voltage(nets, terminals[second], length))
+        for first, second in itertools.combinations(terminals, 2):
+            across = (net_voltage(nets, connected[first], length)
+                      - net_voltage(nets, connected[second], length))
             peak = float(np.max(np.abs(across)))
             if worst is None or peak > worst[0]:
                 worst = (peak, (first, second))

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.tap import logic_crossings, square_wave  # noqa: E402
+from meas.tap import logic_crossings, settled_edge, square_wave  # noqa: E402
 from meas.wave import MeasureError  # noqa: E402
 
 STEP = 5e-12
@@ -35,6 +35,31 @@ def test_crossings_count_both_edges():
     rising, falling = logic_crossings(time, signal, 0.9, 0, 20e-9)
     assert len(rising) == 9 and len(falling) == 9
     assert all(fall > rise for rise, fall in zip(rising, falling))
+
+
+def test_settled_edge_after_a_narrow_start():
+    time, signal = square(450e6, 0.5, stop=80e-9)
+    narrow = square(450e6, 0.2, stop=80e-9)[1]
+    signal = np.where(time < 10e-9, narrow, signal)
+    rising, falling = logic_crossings(time, signal, 0.9, 1e-9, time[-1])
+    edge = settled_edge(rising, falling, 1 / 450e6, 40e-9, time[-1])
+    assert edge == pytest.approx(5 / 450e6, abs=STEP)
+
+
+@pytest.mark.parametrize("frequency, duty", [(450e6 * 1.03, 0.5), (450e6, 0.3)])
+def test_settled_edge_refuses_an_unsettled_output(frequency, duty):
+    time, signal = square(frequency, duty, stop=80e-9)
+    rising, falling = logic_crossings(time, signal, 0.9, 1e-9, time[-1])
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_edge(rising, falling, 1 / 450e6, 40e-9, time[-1])
+
+
+def test_settled_edge_refuses_an_output_that_stops():
+    time, signal = square(450e6, 0.5, stop=80e-9)
+    signal = np.where(time > 60e-9, 0, signal)
+    rising, falling = logic_crossings(time, signal, 0.9, 1e-9, time[-1])
+    with pytest.raises(MeasureError, match="last rising edge"):
+        settled_edge(rising, falling, 1 / 450e6, 40e-9, time[-1])
 
 
 def test_square_wave_refuses_a_quiet_output():
