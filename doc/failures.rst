@@ -207,3 +207,16 @@ tail, and it read 565 MHz on the keying record at tt, against 245 MHz for the fi
 which has no harmonic. The
 bandwidth is now taken below 1.5 times the carrier, which leaves the harmonics to the spurious
 emissions, and the core bench prints the second harmonic beside it.
+
+Tap squarer gate beyond its rating
+----------------------------------
+The first tap coupled tank_n to the squarer's gate through 50 fF with nothing to divide it, so
+with the tap on at ff_hot the gate swung about 1.2 V around 1.08 V, about 2.28 V on the NMOS
+gate against the 1.98 V rating. Its bench also raised tap_en before the operating point, so the
+squarer's own start-up was never run, and run from the off state the first circuit put 3.02 V
+(tt) and 3.38 V (ff_hot) from gate to source on the PMOS at the data edge. A 27 fF coupling MIM
+and a 43 fF shunt MIM now pass about 0.38 of the tank swing. The shunt returns to en, a
+buffered copy of tap_en, whose rise lifts the gate from 0 V to near its trip point, and a NAND
+of tap_en and en opens the header only after en has risen. The tap bench raises tap_en with
+the data edge from the off state and prints the squarer's largest device voltage (at most
+1.93 V, ff_hot) and its start-up (at most 5.2 ns, ss_cold).
