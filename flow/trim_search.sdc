@@ -16,14 +16,16 @@ create_clock -name carrier -period 1.667 [get_ports carrier]
 set_clock_groups -asynchronous -group clk_ref -group carrier
 
 # ports
-set inputs [get_ports {rst_n bypass trim_pin[*]}]
-set outputs [get_ports {force_on trim[*] done}]
+set inputs [get_ports {rst_n bypass trim_pin[*] tx_data}]
+set outputs [get_ports {data tap_en trim[*] done fail}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 $outputs
 
 # rst_n is timed like a strap. a release that misses a clk_ref edge at some flops is also
 # harmless, because bypass_sync resets to ones and holds the search idle for two edges.
+# tx_data is not launched by clk_ref but is budgeted the same way, because its only path is
+# the OR gate into data and the keying rows judge the edges from the data pin onward.
 set_input_delay -clock clk_ref -max 6.25 $inputs
 set_input_delay -clock clk_ref -min 0 $inputs
 set_output_delay -clock clk_ref -max 6.25 $outputs

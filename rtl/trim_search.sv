@@ -1,5 +1,6 @@
 // power-up trim search: counts the prescaled carrier over a window of reference clocks at
-// each code and keeps the code whose count is nearest to the target
+// each code and keeps the code whose count is nearest to the target, or fails when every code
+// is further from it than a limit
 module trim_search #(
   parameter int PRESCALE_BITS = 6,
   parameter int WINDOW = 8192,
@@ -12,10 +13,17 @@ module trim_search #(
   input  logic       bypass,
   input  logic [2:0] trim_pin,
   input  logic       carrier,
-  output logic       force_on,
+  input  logic       tx_data,
+  output logic       data,
+  output logic       tap_en,
   output logic [2:0] trim,
-  output logic       done
+  output logic       done,
+  output logic       fail
 );
+
+  // an eighth of the target is well outside the trim range at every corner, so only a dead or
+  // wrong carrier is rejected
+  localparam int LIMIT = TARGET / 8;
 
   // ripple prescaler
   logic [PRESCALE_BITS-1:0] stage;
@@ -51,6 +59,8 @@ module trim_search #(
 
   state_t                  state;
   logic                    finished;
+  logic                    force_on;
+  logic                    nearer;
   logic [2:0]              code;
   logic [2:0]              best_code;
   logic [COUNT_BITS-1:0]   count;
@@ -61,20 +71,25 @@ module trim_search #(
   assign error = (count > COUNT_BITS'(TARGET)) ? count - COUNT_BITS'(TARGET)
                                                : COUNT_BITS'(TARGET) - count;
 
+  // strictly nearer, so the lower code keeps a tie
+  assign nearer = error < best_error;
+
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
       finished <= 1'b0;
       force_on <= 1'b0;
+      fail <= 1'b0;
       code <= '0;
       best_code <= '0;
-      best_error <= '1;
+      best_error <= COUNT_BITS'(LIMIT + 1);
       count <= '0;
       timer <= '0;
     end else if (bypass_sync[1]) begin
       state <= IDLE;
       finished <= 1'b0;
       force_on <= 1'b0;
+      fail <= 1'b0;
     end else begin
       case (state)
         IDLE:
@@ -82,7 +97,7 @@ module trim_search #(
             state <= SETTLING;
             force_on <= 1'b1;
             code <= '0;
-            best_error <= '1;
+            best_error <= COUNT_BITS'(LIMIT + 1);
             timer <= '0;
           end
 
@@ -102,8 +117,7 @@ module trim_search #(
         end
 
         DECIDING: begin
-          // strictly nearer, so the lower code keeps a tie
-          if (error < best_error) begin
+          if (nearer) begin
             best_error <= error;
             best_code <= code;
           end
@@ -112,6 +126,7 @@ module trim_search #(
             state <= IDLE;
             finished <= 1'b1;
             force_on <= 1'b0;
+            fail <= !nearer && best_error > COUNT_BITS'(LIMIT);
           end else begin
             state <= SETTLING;
             code <= code + 1'b1;
@@ -120,7 +135,10 @@ module trim_search #(
       endcase
     end
 
+  // pins
   assign done = finished;
-  assign trim = finished ? best_code : (state == IDLE) ? trim_pin : code;
+  assign trim = (finished && !fail) ? best_code : (state == IDLE) ? trim_pin : code;
+  assign tap_en = force_on;
+  assign data = tx_data | force_on;
 
 endmodule

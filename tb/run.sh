@@ -45,6 +45,6 @@ simulate "$out/reset.vvp" "$out/reset.log"
 failures=$(figure failures "$out/trim_search.log")
 unknown_outputs=$(figure unknown_outputs "$out/reset.log")
 
-grep -hE '^(fail|unknown output)' "$out/trim_search.log" "$out/reset.log" || true
+grep -hE '^(fail:|unknown output )' "$out/trim_search.log" "$out/reset.log" || true
 echo "failures = $failures"
 echo "unknown_outputs = $unknown_outputs"

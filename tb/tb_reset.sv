@@ -14,15 +14,17 @@ module tb_reset;
   localparam logic [3*CASES-1:0] PINS = {3'b000, 3'b010, 3'b101, 3'b111, 3'b010, 3'b101};
 
   logic clk_ref = 1'b0;
+  logic tx_data = 1'b0;
   logic window = 1'b0;
   int   unknown_outputs = 0;
   int   samples = 0;
 
   always #(PERIOD_PS / 2.0) clk_ref = ~clk_ref;
+  always #(PERIOD_PS * 1.3) tx_data = ~tx_data;
 
-  function automatic int unknown_bits(input logic [4:0] value);
+  function automatic int unknown_bits(input logic [6:0] value);
     int count = 0;
-    for (int index = 0; index < 5; index++)
+    for (int index = 0; index < 7; index++)
       if (value[index] !== 1'b0 && value[index] !== 1'b1) count++;
     return count;
   endfunction
@@ -34,9 +36,11 @@ module tb_reset;
     logic       bypass = BYPASS[index];
     logic [2:0] trim_pin = PINS[3*index +: 3];
     logic       carrier;
-    logic       force_on;
+    logic       data;
+    logic       tap_en;
     logic [2:0] trim;
     logic       done;
+    logic       fail;
 
     trim_search dut (
       .clk_ref(clk_ref),
@@ -44,9 +48,12 @@ module tb_reset;
       .bypass(bypass),
       .trim_pin(trim_pin),
       .carrier(carrier),
-      .force_on(force_on),
+      .tx_data(tx_data),
+      .data(data),
+      .tap_en(tap_en),
       .trim(trim),
-      .done(done)
+      .done(done),
+      .fail(fail)
     );
 
     initial begin
@@ -71,12 +78,12 @@ module tb_reset;
 
     // sample once the reset is asserted, then at every falling reference edge
     task automatic sample;
-      int unknown = unknown_bits({force_on, trim, done});
+      int unknown = unknown_bits({data, tap_en, trim, done, fail});
       samples++;
       if (unknown != 0) begin
         unknown_outputs += unknown;
-        $display("unknown output in case %0d at %0t: force_on %b trim %b done %b rst_n %b",
-                 index, $realtime, force_on, trim, done, rst_n);
+        $display({"unknown output in case %0d at %0t: data %b tap_en %b trim %b done %b",
+                  " fail %b rst_n %b"}, index, $realtime, data, tap_en, trim, done, fail, rst_n);
       end
     endtask
 

@@ -7,6 +7,7 @@ module tb_trim_search;
   localparam int SETTLE = 64;
   localparam int PRESCALE = 64;
   localparam int COUNT_MAX = 4095;
+  localparam int LIMIT = TARGET / 8;
   localparam int SEARCH_CLOCKS = 8 * (SETTLE + WINDOW);
   localparam real NOMINAL_PERIOD_PS = 31250.0;
 
@@ -14,9 +15,12 @@ module tb_trim_search;
   logic       rst_n;
   logic       bypass = 1'b0;
   logic [2:0] trim_pin = 3'b000;
-  logic       force_on;
+  logic       tx_data = 1'b0;
+  logic       data;
+  logic       tap_en;
   logic [2:0] trim;
   logic       done;
+  logic       fail;
   logic       carrier;
   real        envelope_v;
   real        rf_v;
@@ -27,7 +31,21 @@ module tb_trim_search;
   int  failures = 0;
   int  carrier_edges = 0;
 
+  // a tank that never starts at some codes, or a tap left open, kills the carrier outside
+  // the logic
+  logic [7:0] tank_starts = '1;
+  logic       tap_wired = 1'b1;
+  logic       model_data;
+  logic       model_tap_en;
+
+  assign model_data = data & tank_starts[trim];
+  assign model_tap_en = tap_en & tap_wired;
+
   always #(period_ps / 2.0) clk_ref = ~clk_ref;
+
+  // transmit data toggles a quarter period after every rising reference edge, so it is settled
+  // wherever the checks sample, at the falling edges
+  always @(posedge clk_ref) tx_data <= #(period_ps / 4.0) ~tx_data;
 
   always @(posedge carrier) carrier_edges++;
 
@@ -37,15 +55,18 @@ module tb_trim_search;
     .bypass(bypass),
     .trim_pin(trim_pin),
     .carrier(carrier),
-    .force_on(force_on),
+    .tx_data(tx_data),
+    .data(data),
+    .tap_en(tap_en),
     .trim(trim),
-    .done(done)
+    .done(done),
+    .fail(fail)
   );
 
   tx_model #(.STEP_S(1e-9)) model (
-    .data(force_on),
+    .data(model_data),
     .trim(trim),
-    .tap_en(force_on),
+    .tap_en(model_tap_en),
     .envelope_v(envelope_v),
     .rf_v(rf_v),
     .supply_a(supply_a),
@@ -85,20 +106,21 @@ module tb_trim_search;
       model.f_code_hz[code] = table_hz[code];
   endtask
 
-  // expected codes from the table alone
+  // expected codes from the table and the dead codes
   function automatic real exact_count(input int code);
+    if (!tap_wired || !tank_starts[code]) return 0.0;
     return table_hz[code] / PRESCALE * WINDOW * period_ps * 1e-12;
   endfunction
 
   // a window can catch one edge more or less than its exact count, so every code that some
-  // such rounding lets win is accepted; with exact counts only the lower code of a tie is
-  function automatic logic [7:0] acceptable_codes(input bit exact);
+  // such rounding lets win is accepted; with exact counts only the lower code of a tie is.
+  // a failure is accepted only where every code can lie beyond the limit.
+  task automatic acceptable_codes(input bit exact, output logic [7:0] codes, output bit may_fail);
     real low_error [0:7];
     real high_error [0:7];
     real count;
     real low;
     real high;
-    logic [7:0] codes;
 
     for (int code = 0; code < 8; code++) begin
       count = exact_count(code);
@@ -109,6 +131,7 @@ module tb_trim_search;
         low = $floor(count - 0.01);
         high = $ceil(count + 0.01);
       end
+      if (low < 0) low = 0;
       if (low > COUNT_MAX) low = COUNT_MAX;
       if (high > COUNT_MAX) high = COUNT_MAX;
       high_error[code] = (high - TARGET > TARGET - low) ? high - TARGET : TARGET - low;
@@ -118,17 +141,19 @@ module tb_trim_search;
     end
 
     codes = '0;
+    may_fail = 1'b1;
     for (int code = 0; code < 8; code++) begin
-      codes[code] = 1'b1;
+      if (high_error[code] <= LIMIT) may_fail = 1'b0;
+      codes[code] = low_error[code] <= LIMIT;
       for (int other = 0; other < 8; other++)
         if (other < code && !(low_error[code] < high_error[other])) codes[code] = 1'b0;
         else if (other > code && !(low_error[code] <= high_error[other])) codes[code] = 1'b0;
     end
-    return codes;
-  endfunction
+  endtask
 
   function automatic string code_list(input logic [7:0] codes);
     string text = "";
+    if (codes == '0) return "a failure";
     for (int code = 0; code < 8; code++)
       if (codes[code]) text = {text, (text == "") ? "" : " or ", $sformatf("%03b", code[2:0])};
     return text;
@@ -139,59 +164,83 @@ module tb_trim_search;
     rst_n = 1'b0;
     bypass = bypass_level;
     trim_pin = pin;
-    repeat (4) @(negedge clk_ref);
-    check(force_on === 1'b0, {name, ": force_on not low in reset"});
+    repeat (4) begin
+      @(negedge clk_ref);
+      check(data === tx_data, $sformatf("%s: data %b in reset, tx_data %b", name, data, tx_data));
+    end
+    check(tap_en === 1'b0, {name, ": tap_en not low in reset"});
     check(done === 1'b0, {name, ": done not low in reset"});
+    check(fail === 1'b0, {name, ": fail not low in reset"});
     check(trim === pin, $sformatf("%s: trim %03b in reset, pins at %03b", name, trim, pin));
     rst_n = 1'b1;
   endtask
 
-  task automatic await_search(input string name, input logic [7:0] codes);
+  task automatic await_search(input string name, input bit exact);
+    logic [7:0] codes;
+    bit  may_fail;
     int  clocks = 0;
     int  start_clock = -1;
     bit  dropped = 1'b0;
     bit  early_done = 1'b0;
+    bit  early_fail = 1'b0;
+    bit  data_low = 1'b0;
+    bit  data_wrong = 1'b0;
     bit  moved = 1'b0;
     logic [2:0] kept;
+    logic kept_fail;
+
+    acceptable_codes(exact, codes, may_fail);
 
     while (done !== 1'b1 && clocks < SEARCH_CLOCKS + 256) begin
       @(negedge clk_ref);
       clocks++;
-      if (force_on === 1'b1 && start_clock < 0) start_clock = clocks;
-      if (start_clock >= 0 && force_on !== 1'b1 && done !== 1'b1) dropped = 1'b1;
+      if (tap_en === 1'b1 && start_clock < 0) start_clock = clocks;
+      if (start_clock >= 0 && tap_en !== 1'b1 && done !== 1'b1) dropped = 1'b1;
       if (done !== 1'b0 && done !== 1'b1) early_done = 1'b1;
+      if (done !== 1'b1 && fail !== 1'b0) early_fail = 1'b1;
+      if (tap_en === 1'b1 && data !== 1'b1) data_low = 1'b1;
+      if (tap_en === 1'b0 && data !== tx_data) data_wrong = 1'b1;
     end
 
     check(start_clock >= 0 && start_clock <= 8,
-          $sformatf("%s: force_on rose after %0d reference clocks", name, start_clock));
-    check(!dropped, {name, ": force_on fell before done"});
+          $sformatf("%s: tap_en rose after %0d reference clocks", name, start_clock));
+    check(!dropped, {name, ": tap_en fell before done"});
     check(!early_done, {name, ": done unknown during the search"});
+    check(!early_fail, {name, ": fail not low during the search"});
+    check(!data_low, {name, ": data not high during the search"});
+    check(!data_wrong, {name, ": data not following tx_data with tap_en low"});
     check(done === 1'b1, $sformatf("%s: no done after %0d reference clocks", name, clocks));
     if (done === 1'b1) begin
       check(clocks >= SEARCH_CLOCKS && clocks <= SEARCH_CLOCKS + 64,
             $sformatf("%s: search took %0d reference clocks", name, clocks));
-      check(known(trim) && codes[trim],
-            $sformatf("%s: kept code %03b, expected %s", name, trim, code_list(codes)));
+      if (fail === 1'b1)
+        check(may_fail && trim === trim_pin,
+              $sformatf("%s: failed with trim %03b and pins at %03b, expected %s",
+                        name, trim, trim_pin, code_list(codes)));
+      else
+        check(fail === 1'b0 && known(trim) && codes[trim],
+              $sformatf("%s: kept code %03b with fail %b, expected %s",
+                        name, trim, fail, code_list(codes)));
       kept = trim;
+      kept_fail = fail;
 
-      // result holds against the pins
+      // the result holds against the pins, and a failed search hands trim back to them
       for (int pin = 0; pin < 8 && !moved; pin++) begin
         trim_pin = pin[2:0];
         repeat (2) @(negedge clk_ref);
-        moved = trim !== kept || done !== 1'b1 || force_on !== 1'b0;
-        check(!moved, $sformatf("%s: after done, trim %03b done %b force_on %b with pins at %03b",
-                                name, trim, done, force_on, trim_pin));
+        moved = trim !== (kept_fail ? trim_pin : kept) || done !== 1'b1 || fail !== kept_fail
+                || tap_en !== 1'b0 || data !== tx_data;
+        check(!moved, $sformatf({"%s: after done, trim %03b done %b fail %b tap_en %b data %b",
+                                 " with pins at %03b and tx_data %b"},
+                                name, trim, done, fail, tap_en, data, trim_pin, tx_data));
       end
     end
   endtask
 
   task automatic search_case(input string name, input bit exact);
-    logic [7:0] codes;
-
     load_table();
-    codes = acceptable_codes(exact);
     reset_into(1'b0, 3'b101, name);
-    await_search(name, codes);
+    await_search(name, exact);
   endtask
 
   // bypass
@@ -204,9 +253,11 @@ module tb_trim_search;
     for (int pin = 7; pin >= 0 && !wrong; pin--) begin
       trim_pin = pin[2:0];
       repeat (4) @(negedge clk_ref);
-      wrong = trim !== trim_pin || force_on !== 1'b0 || done !== 1'b0;
-      check(!wrong, $sformatf("%s: trim %03b force_on %b done %b with pins at %03b",
-                              name, trim, force_on, done, trim_pin));
+      wrong = trim !== trim_pin || tap_en !== 1'b0 || done !== 1'b0 || fail !== 1'b0
+              || data !== tx_data;
+      check(!wrong, $sformatf({"%s: trim %03b tap_en %b done %b fail %b data %b",
+                               " with pins at %03b and tx_data %b"},
+                              name, trim, tap_en, done, fail, data, trim_pin, tx_data));
     end
     check(carrier_edges == edges,
           $sformatf("%s: %0d carrier edges while bypassed", name, carrier_edges - edges));
@@ -234,6 +285,35 @@ module tb_trim_search;
     spread(500e6, 0.016);
     search_case("target below code 111", 1'b0);
 
+    // limit
+    spread(362e6, 0.03);
+    search_case("only code 000 within the limit", 1'b0);
+
+    listed(540e6, 520e6, 512e6, 392e6, 385e6, 380e6, 300e6, 250e6);
+    search_case("every code beyond the limit", 1'b0);
+
+    // dead carriers
+    spread(452e6, 0.016);
+    tank_starts = 8'b1110_0110;
+    search_case("no carrier at codes 000, 011 and 100", 1'b0);
+    check(tank_starts[trim],
+          $sformatf("no carrier at codes 000, 011 and 100: kept dead code %03b", trim));
+    tank_starts = '1;
+
+    tap_wired = 1'b0;
+    search_case("tap left open", 1'b0);
+    tap_wired = 1'b1;
+
+    tank_starts = '0;
+    search_case("no carrier at any code", 1'b0);
+
+    // bypass clears the failure, and the search after it runs on a live carrier
+    bypass = 1'b1;
+    hold_bypass("bypass after a failed search", 4);
+    tank_starts = '1;
+    bypass = 1'b0;
+    await_search("search after a failed one", 1'b0);
+
     // Half periods of whole femtoseconds (the model's precision) and a reference 26 ppm slow
     // fit exactly 1808 and 1792 prescaled periods into the window, so both counts are exact
     // whatever the carrier phase and the tie is decided by the comparison alone.
@@ -255,22 +335,22 @@ module tb_trim_search;
     load_table();
     reset_into(1'b0, 3'b000, "bypass during a search");
     repeat (SETTLE + WINDOW + WINDOW / 2) @(negedge clk_ref);
-    check(force_on === 1'b1, "bypass during a search: force_on low before bypass");
+    check(tap_en === 1'b1, "bypass during a search: tap_en low before bypass");
     bypass = 1'b1;
     hold_bypass("bypass during a search", 4);
 
     spread(464e6, 0.012);
     load_table();
     bypass = 1'b0;
-    await_search("search after bypass", acceptable_codes(1'b0));
+    await_search("search after bypass", 1'b0);
 
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #40e9;
-    $fatal(1, "trim search bench ran past 40 ms");
+    #60e9;
+    $fatal(1, "trim search bench ran past 60 ms");
   end
 
 endmodule
