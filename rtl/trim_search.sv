@@ -1,6 +1,3 @@
-// power-up trim search: counts the prescaled carrier over a window of reference clocks at
-// each code and keeps the code whose count is nearest to the target, or fails when every code
-// is further from it than a limit
 module trim_search #(
   parameter int PRESCALE_BITS = 6,
   parameter int WINDOW = 8192,
