@@ -5,18 +5,21 @@ The macro keys a 450 MHz carrier on and off with its data input. While data is o
 header and an NMOS footer connect a current-reuse LC oscillator to the supply. The oscillator
 is a PMOS (M1) and an NMOS (M2) stacked through the tank coil, so one current serves both
 devices, and it has no bias or tail current. The same gate edges that close the switches also
-drive two small MIM kick capacitors into the tank, so the tank starts at about a quarter of its
+drive two small MIM kick capacitors into the tank, so the tank starts at a quarter to a third of its
 amplitude and the pair grows it to full swing within a few nanoseconds. While data is zero,
 both switches are open, an NMOS across the tank damps the stored energy, and the macro draws
 only leakage. An L-section (DC block, shunt MIM, series coil) matches tank_p into the 50 ohm
 antenna, and a balance MIM on tank_n carries the net capacitance that the match leaves at
-tank_p. A 3-bit MIM bank across the tank sets the carrier from static trim pins.
+tank_p. A 3-bit MIM bank across the tank sets the carrier. At power-up a cycle-count search
+(rtl/trim_search.sv) forces the carrier on, counts it through a squarer on tank_n (tx_tap) and
+sets the trim pins to the code nearest 450 MHz.
 
 The core (switches, pair, damping switch, kick capacitors and trim bank) is drawn and
-extracted with capacitance only. The driver, the match and the two coils are schematics.
-Unless a figure says otherwise, it comes from ``signoff run`` on signoff/ook_tx.toml and
-signoff/tx_core.toml at commit 826c335 with the extracted core. signoff labels the macro's rows
-"on the schematic" because the driver and the match have no layout.
+extracted with capacitance only. The driver, the match, the tap and the two coils are
+schematics. Unless a figure says otherwise, it comes from ``signoff run`` on
+signoff/ook_tx.toml and signoff/tx_core.toml at commit 555d33c with the extracted core, and is
+a transistor figure. signoff labels the macro's rows "on the schematic" because the driver and
+the match have no layout. Figures of the real-number model are marked as such.
 
 Ports
 -----
@@ -36,10 +39,18 @@ Ports
      - input
      - static CMOS
      - carrier trim code; a higher code gives a higher carrier
+   * - tap_en
+     - input
+     - CMOS
+     - 1 turns the carrier tap on (driven by the trim search)
    * - rf_out
      - output
      - AC, 50 ohm
      - to the antenna
+   * - tap
+     - output
+     - CMOS
+     - squared carrier while tap_en is 1, low otherwise; into the trim search's carrier input
    * - vdd
      - supply
      - 1.62 to 1.98 V
@@ -53,11 +64,12 @@ Trim
 ----
 
 Each code adds or removes MIM units across the tank, so the carrier rises by 1.2% to 1.65% a
-step. The code must be chosen for each part and condition. Every macro testbench therefore
-sweeps the eight codes first, in the same run and mismatch sample (benches/trim_sweep.ctl),
-takes the code whose carrier is nearest to 450 MHz and then runs its own stimulus at that code.
-The code is printed with the figures. A power-up cycle-count search that sets the code on chip
-is planned and not built yet.
+step. The code must be chosen for each part and condition. On chip, the trim search sets it at
+power-up (see Trim search). Every macro testbench runs with the search in reset or bypass
+(tap_en low, trim pins from static sources) and chooses the code itself: it sweeps the eight
+codes first, in the same run and mismatch sample (benches/trim_sweep.ctl), takes the code whose
+carrier is nearest to 450 MHz and then runs its own stimulus at that code. The code is printed
+with the figures.
 
 Performance
 -----------
@@ -77,34 +89,34 @@ worst of the four edges.
      - ff_hot
      - Limit
    * - trim code used (carrier, MHz)
-     - 011 (450.8)
-     - 100 (450.3)
-     - 011 (448.4)
-     - 101 (452.5)
+     - 011 (450.6)
+     - 100 (450.0)
+     - 011 (448.1)
+     - 101 (452.3)
      -
    * - start-up to 90% (ns)
      - 1.90
      - 3.25
-     - 4.41
+     - 4.43
      - 1.80
      - at most 9
    * - decay to -30 dB (ns)
-     - 4.27
-     - 4.51
-     - 4.67
+     - 4.25
+     - 4.52
+     - 4.68
      - 4.19
      - at most 6
    * - output power (dBm)
-     - +5.36
-     - +3.55
+     - +5.37
+     - +3.56
      - +3.59
-     - +6.39
+     - +6.40
      - at least -6 at ss_hot
    * - tank_p, tank_n amplitude (V)
      - 0.92, 1.05
      - 0.76, 0.82
      - 0.76, 0.78
-     - 1.02, 1.32
+     - 1.02, 1.31
      -
    * - PRBS7 errors at 50 and 100 Mb/s
      - 0, 0
@@ -114,27 +126,27 @@ worst of the four edges.
      - 0
    * - average power, PRBS7 at 50 Mb/s (mW)
      - 5.15
-     - 3.19
-     - 2.82
+     - 3.20
+     - 2.83
      - 8.26
      - at most 6 at tt
    * - idle current (uA)
-     - 0.0005
-     - 0.003
+     - 0.0017
+     - 0.0056
      - 0.0001
-     - 0.065
+     - 0.34
      - at most 2 at ff_hot
    * - carrier at code 100 (MHz)
-     - 457.2
-     - 450.3
-     - 455.6
-     - 447.4
+     - 457.0
+     - 450.0
+     - 455.3
+     - 447.2
      -
    * - best-code error (%)
-     - 0.19
-     - 0.07
-     - 0.36
-     - 0.55
+     - 0.14
+     - 0.01
+     - 0.43
+     - 0.51
      - at most 1
    * - largest trim step (%)
      - 1.42
@@ -145,16 +157,36 @@ worst of the four edges.
    * - peak voltage on a core device (V)
      - 2.44
      - 2.01
-     - 1.89
-     - 3.19
+     - 1.84
+     - 3.16
      - 1.98 (stretch)
+   * - tap start-up (ns)
+     - 2.57
+     - 2.87
+     - 5.23
+     - 2.44
+     - at most 1000 (own row)
+   * - tap duty cycle (%)
+     - 51.0
+     - 50.2
+     - 49.1
+     - 53.7
+     - 35 to 65 (own row)
+   * - peak voltage on a tap squarer device (V)
+     - 1.77
+     - 1.56
+     - 1.56
+     - 1.93
+     - at most 1.98 (own row)
 
-Over 20 mismatch samples the start-up time lies between 1.89 and 1.90 ns at tt and between 4.39
-and 4.44 ns at ss_cold, and the decay between 4.24 and 4.32 ns at tt and between 4.66 and
-4.68 ns at ss_cold. Over 10 samples the best-code error is at most 0.24% at tt and 0.38% at
+Over 20 mismatch samples the start-up time lies between 1.89 and 1.90 ns at tt and between 4.41
+and 4.46 ns at ss_cold, and the decay between 4.25 and 4.29 ns at tt and between 4.67 and
+4.70 ns at ss_cold. Over 10 samples the best-code error is at most 0.19% at tt and 0.44% at
 ss_cold, and the largest step at most 1.42% at tt and 1.65% at ss_cold. The match presents
 115 to 125 ohm at tank_p. The drawn core alone (signoff/tx_core.toml, row core_key_fast) starts
-in 1.80 to 4.41 ns over tt, ss_cold and ff_hot.
+in 1.80 to 4.43 ns over tt, ss_cold and ff_hot. The tap draws 34 to 61 uA while it is on. Its
+load lowers the carrier by about 0.05% (code 100 at tt, 457.2 MHz at commit 826c335 without
+the tap and 457.0 MHz with it).
 
 .. image:: keying.png
 
@@ -309,6 +341,256 @@ first cut. The diffusion contacts of the four stack devices add another 7.0 ohm 
 high), which the transistor models are assumed to include because they were characterised on
 devices with contact rows like these.
 
+Model
+-----
+
+model/tx_model.sv is a real-number SystemVerilog model of the macro. Data, the trim code and
+tap_en go in, and the envelope and carrier at the 50 ohm load, the supply current and the tap
+output come out. The switches close a driver delay after a rising data edge, and the edge kicks
+the tank to a0. Half the difference of the tank nodes, a, then grows as
+
+   da/dt = sigma a (1 - a^2 / A^2)
+
+toward its settled value A, solved exactly over each time step. After a falling edge and its
+delay, a decays as exp(-t / tau). The output follows g a through a first-order lag, which
+stands for the match, and the carrier runs at f(code) with its phase set by each kick. The
+supply current is the stack's current while the switches are closed and leakage otherwise,
+plus the driver's charge at each data edge.
+
+The kick and the growth depend on the state that a burst leaves behind. When the switches open,
+the tank's common mode falls (from 1.57 V at idle to 0.83 V at ss_hot) and recovers only
+through leakage, which no bench resolves within 20 ns. The model carries the common mode, which
+relaxes toward idle while the switches are open, and sets a0 and sigma at each edge between
+their values from idle and their values one zero bit after a burst. At ss_hot that edge grows
+at 0.79 per ns against 2.35 per ns from idle.
+
+The model bench (``make model``, one command bench of signoff/ook_tx.toml) makes every number
+that it uses at the corner that it runs at, with the drawn core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block bench
+     - How they are taken
+   * - driver delays, charge per edge
+     - benches/model_driver.sp: tx_driver loaded by the core, coil, match and tap, on its own
+       supply, keying a one, one zero bit and a one
+     - data at half supply to the mean of the on and on_b crossings
+   * - a0 and sigma from idle and after one zero bit, A
+     - benches/model_core.sp: tx_core with its coil, match and tap, the switch gates replayed
+       from the driver bench
+     - a straight line through ln(a^2 / (A^2 - a^2)) between 25% and 90% of A
+   * - tau and the delay of the decay
+     - the same record after the first burst
+     - a straight line through ln(a) from 50% of A down to 30 dB below it
+   * - common mode at idle, after a burst, and its recovery
+     - the same record
+     - the mean over a carrier period before, between and after the bursts
+   * - match gain g and lag
+     - the same record, rf_out against a
+     - least squares over the start-up
+   * - f(code)
+     - the same bench at each of the eight codes
+     - zero crossings at rf_out over the settled burst
+   * - supply current
+     - the same record
+     - the mean over the settled burst, and before it
+
+The driver's outputs are replayed edge by edge and then held at their mean, so the carrier that
+the kick units couple back onto on and on_b is left out of the core bench. The bench then runs
+the keying deck on transistors and the model in Icarus on the same data edges, at the code
+nearest 450 MHz, and compares the start-up edge by edge. It also runs the model on a
+32767-bit PRBS15 at 50 Mb/s, slices its envelope with the project's slicer, and takes the 99%
+occupied bandwidth of the carrier (meas/spectrum.py: Welch's method with 65536-point Hann
+segments, the spectrum below 1.5 times the carrier, 0.5% of the power left out on each side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - start-up, model (ns)
+     - 1.97
+     - 2.96
+     - 4.74
+     - 1.95
+     - at most 9 (own row)
+   * - start-up, transistors (ns)
+     - 1.90
+     - 3.25
+     - 4.43
+     - 1.80
+     -
+   * - largest difference over the four edges (ns)
+     - 0.08
+     - 0.29
+     - 0.35
+     - 0.27
+     - at most 1.5 at tt
+   * - decay, model (ns)
+     - 4.11
+     - 4.38
+     - 4.51
+     - 3.95
+     - at most 6 (own row)
+   * - kick from idle, after one zero bit (mV)
+     - 344, 316
+     - 282, 293
+     - 193, 185
+     - 371, 361
+     -
+   * - growth from idle, after one zero bit (per ns)
+     - 2.55, 2.24
+     - 2.35, 0.79
+     - 0.57, 0.56
+     - 2.62, 2.68
+     -
+   * - A (V), tau (ns), match lag (ns)
+     - 0.97, 0.67, 0.52
+     - 0.79, 0.71, 0.38
+     - 0.76, 0.70, 0.44
+     - 1.15, 0.57, 0.58
+     -
+   * - PRBS15 errors at 50 Mb/s
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 99% occupied bandwidth (MHz)
+     - 204 (336 to 540)
+     - 189 (347 to 536)
+     - 160 (368 to 528)
+     - 204 (337 to 540)
+     - stretch, printed
+   * - average power under PRBS15 (mW)
+     - 4.87
+     - 2.99
+     - 2.71
+     - 8.00
+     -
+   * - second harmonic at rf_out, core bench (dBc)
+     - -20.2
+     - -26.0
+     - -27.9
+     - -14.7
+     -
+
+The model's average power under PRBS15 lies 3% to 7% below the transistors' under PRBS7,
+because it leaves out the current of the start-up and decay transients. Its f(code) runs 0.13%
+to 0.26% below the keying deck's carrier at the same code, because the core bench's switch
+gates carry no ripple, so on the model a near tie between two codes can go the other way. The
+second harmonic is not in the model, and it is left out of the bandwidth by the span above.
+
+.. image:: model_keying.png
+
+.. image:: spectrum.png
+
+Trim search
+-----------
+
+At power-up, rtl/trim_search.sv sets the trim code on chip. It forces the carrier on, tries the
+eight codes in turn, counts the carrier at each and keeps the code whose count is nearest to
+450 MHz. The carrier reaches it through tx_tap, a squarer on tank_n inside the macro: an
+inverter self-biased at its trip point by a 100 kohm poly resistor, fed from tank_n through a
+capacitive divider (27 fF to the tank, 43 fF to a buffered copy of tap_en) that passes about
+0.38 of the tank swing, and two buffers. While tap_en is low the squarer's header is open, its
+output is held low and the tap draws leakage only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - input
+     - reference clock, 32 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - bypass
+     - input
+     - static; 1 passes trim_pin through, and its fall starts a new search
+   * - trim_pin[2:0]
+     - input
+     - static trim code used in reset, in bypass and after a failed search
+   * - tx_data
+     - input
+     - transmit data
+   * - carrier
+     - input
+     - from the macro's tap output
+   * - data
+     - output
+     - to the macro's data pin: tx_data, or 1 during the search
+   * - tap_en
+     - output
+     - to the macro's tap_en pin: 1 during the search
+   * - trim[2:0]
+     - output
+     - to the macro's trim pins
+   * - done
+     - output
+     - 1 once the search has ended
+   * - fail
+     - output
+     - 1 if no code counted within 12.5% of the target
+
+A six-stage ripple prescaler divides the carrier by 64, and its last stage is synchronised into
+the clk_ref domain by two flops. At each code the search waits 64 reference clocks, then counts
+the prescaled rising edges over a window of 8192 reference clocks (256 us). A carrier at
+exactly 450 MHz gives 1800 counts, so one count is 0.056%. A strictly nearer count replaces the
+best one, so the lower code keeps a tie, and a count more than 225 from the target (a dead tap
+or a carrier far outside the trim range) is never kept. The search takes 8 x 8257 reference
+clocks (2.06 ms), then asserts done with trim at the chosen code, or with trim at trim_pin and
+fail asserted if no code was kept. In reset, data follows tx_data, tap_en is low and trim
+follows trim_pin at once. bypass passes through a synchroniser, so the search stops within three
+reference clocks of its rise.
+
+Calibration takes milliseconds, far too long for ngspice, so it runs on the model. Every
+ngspice bench runs in the state that reset and bypass give, with tap_en low and the trim pins
+from static sources, and the tap bench runs the tap from the off state with the data edge.
+The testbench tb/tb_trim_search.sv checks the search around the model's f(code) (codes within,
+at and beyond both ends of the range, an exact tie, dead codes, a dead tap, bypass during a
+search and a new search after it), and tb/tb_reset.sv checks that no output is unknown during
+or after reset in Icarus. flow/run.sh takes the logic through the PDK's stock OpenROAD flow for
+sky130hd, at the slow and fast Liberty corners with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - failed checks of the testbench
+     - 0
+     - 0
+   * - unknown outputs after reset
+     - 0
+     - 0
+   * - routing and antenna violations
+     - 0
+     - 0
+   * - worst slack, slow corner (ss, 100 C, 1.60 V)
+     - 0.606 ns
+     - at least 0
+   * - worst slack, fast corner (ff, -40 C, 1.95 V)
+     - 0.183 ns
+     - at least 0
+
+The carrier clock is 1.667 ns (600 MHz), above the highest code at every corner, and times the
+prescaler's first stage. The later stages are clocked by flop outputs and are not timed,
+because each is the same flop at half the rate or less of the stage before it. tx_data reaches
+data through the OR gate and the flow's port buffers in 1.58 ns at the slow corner, which no
+row bounds. The digital side's own timing of tx_data into data sets the bit widths at the
+macro pin and is outside this macro.
+
 Blocks
 ------
 
@@ -334,6 +616,10 @@ Blocks
        9.7 um a side, each switched to vss by a 14 um NMOS a unit
    * - tx_match
      - 16.4 pF DC block, 3.5 pF shunt, 20.2 nH series coil (Q 30), 0.66 pF balance MIM
+   * - tx_tap
+     - self-biased inverter squarer (1/0.5 um) on tank_n behind a 27 fF and 43 fF MIM divider,
+       100 kohm res_high_po feedback, a header and hold-down driven by a NAND of tap_en and its
+       buffered copy, two buffers to 3/1.5 um
    * - tank coil
      - 36.4 nH, Q 30, lumped model outside the core
 
@@ -375,13 +661,21 @@ Match. The published match transforms about 726 ohm. Here it presents 115 to 125
 so that its own ring-down stays under 1 ns, and a balance MIM on tank_n evens the tank nodes.
 
 Trim. A 3-bit bank was added, because the MIM corners, the supply and the pair's drive move the
-carrier by several percent and the carrier must stay within 1% of 450 MHz.
+carrier by several percent and the carrier must stay within 1% of 450 MHz. A cycle-count search
+sets it at power-up from a squarer on the tank.
 
 Limitations
 -----------
 
 The tank swings beyond the rating of the 1.8 V devices at the fast corners. The largest voltage
-between two terminals of a core device is 2.44 V at tt (M2 drain to body) and 3.19 V at ff_hot
+between two terminals of a core device is 2.44 V at tt (M2 drain to body) and 3.16 V at ff_hot
 (M1 gate to drain), against 1.98 V. The stretch row device_voltage prints it at every corner.
 The tank nodes also differ by 29% in amplitude at ff_hot. The channel misses at the crossings
-listed above. The real-number model, the trim search logic and its flow are not built yet.
+listed above.
+
+The model starts every burst from one of two fitted states, from idle or one zero bit after a
+burst, and interpolates between them by the tank's common mode, whose recovery is too slow to
+resolve in the block benches. Its carrier carries no harmonics and no phase noise. No phase
+noise figure is quoted. The trim search has been simulated only at RTL and through the stock
+flow's static timing, not on the routed netlist, and calibration has been run only on the
+model.

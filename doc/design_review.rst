@@ -7,8 +7,10 @@ of the plan. The figures in the first table are those of the first cut: "signoff
 ``signoff run signoff/ook_tx.toml`` at commit 274ce32, and "make blocks" is the block benches
 at commit e3608bd (the circuits are the same at both), all on the schematic with estimated wire
 loads. The first cut was then reviewed (findings 11 to 17), the start-up fix changed the
-architecture and had a review of its own (findings 18 to 24), and the core was drawn. The later
-tables name the runs that close their findings, most of them on the extracted core.
+architecture and had a review of its own (findings 18 to 24), and the core was drawn. The
+real-number model, the trim search and the carrier tap had a review of their own (findings 25
+to 34). The later tables name the runs that close their findings, most of them on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +294,107 @@ the decay (5.45 ns with the kick against 5.62 ns without, over phase at ss_cold)
 gate is at half swing 130 to 230 ps before the switch gates on a rising edge, a 1% mismatch
 of the kick units moves the differential kick by 0.5%, and supply ripple reaches the tank
 through the kick units at about -60 dB.
+
+Review of the model, the trim search and the carrier tap
+--------------------------------------------------------
+
+The real-number model, its bench, the trim search and the carrier tap were then reviewed by a
+reviewer who had no part in them and worked cases through the committed runs and runs of their
+own. The figures in the last column come from the signoff run at commit 555d33c unless a row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 25
+     - The growth was fitted on the envelope at tank_p, which the common-mode step of the
+       supply edge dominates (0.53 V of envelope at tt), so the fitted rate of about 3 per ns
+       came from the detector and not from the loop.
+     - major
+     - Kick, growth, decay and match lag fitted on half the difference of tank_p and tank_n.
+     - model_agreement
+     - 0.08 ns at tt, was 0.19 ns
+   * - 26
+     - Only the edge from idle was fitted, while the edge after one zero bit binds: at ss_hot
+       it takes 3.25 ns against 1.95 ns from idle, and the model was 1.46 ns fast there.
+     - major
+     - The block benches key a one, one zero bit and a one. The model carries the tank's common
+       mode and sets the kick and the growth at each edge between their two fitted values.
+     - model bench at every corner (t_on_error_ns printed everywhere, gated at tt)
+     - 0.29 ns at ss_hot, was 1.46 ns; 0.35 ns at ss_cold, 0.27 ns at ff_hot
+   * - 27
+     - The saturating law fitted between 25% and 75% of A was 0.9 ns late at 90% at ss_cold.
+     - major
+     - Fitted up to 90%, where start-up is timed.
+     - model_agreement at ss_cold (printed)
+     - 4.74 ns on the model against 4.43 ns, was 0.83 ns apart
+   * - 28
+     - The model's envelope was averaged over a carrier period a second time when measured.
+     - minor
+     - Measured as modelled.
+     - model_key_clean
+     - 4.11 ns on the model against 4.25 ns at tt
+   * - 29
+     - The replayed switch gates ramped about 0.1 V across each burst.
+     - minor
+     - The held level is repeated up to the next edge.
+     - model bench
+     - none left
+   * - 30
+     - f(code) from the core bench runs 0.13% to 0.26% below the keying deck's carrier at the
+       same code, so the model can pick the other code of a near tie.
+     - minor
+     - None in the model. The replay leaves out the carrier ripple on the switch gates, and the
+       search on silicon counts the real carrier. The bias is stated with the model.
+     - model bench prints code and transistor_code
+     - the same code on both at every corner; code 011 at 449.5 against 450.6 MHz at tt
+   * - 31
+     - The 99% bandwidth over the whole spectrum is set by the second harmonic at rf_out
+       (565 MHz on the keying record at tt), which the model lacks.
+     - major
+     - The bandwidth is taken below 1.5 times the carrier, and the core bench prints the second
+       harmonic.
+     - occupied_bandwidth (stretch), a test with a harmonic in tests/test_model.py
+     - 204 MHz at tt; second harmonic -20.2 dBc at tt and -14.7 dBc at ff_hot
+   * - 32
+     - With no carrier the search ended with done, code 000 and no flag, and the OR of the
+       data into the macro's data pin and the tap enable existed in no file.
+     - major
+     - A code more than an eighth of the target away is rejected. With none left, trim returns
+       to trim_pin and fail is asserted. The search drives data (tx_data OR force) and tap_en
+       itself, so both go through the flow.
+     - logic_bench (dead carrier, dead codes, open tap, distant table), flow rows
+     - 0 failed checks; 0 violations, slack 0.606 ns slow and 0.183 ns fast
+   * - 33
+     - The tap's start-up was never run, because its bench raised tap_en before the operating
+       point.
+     - major
+     - tap_en rises with the data edge from the off state, and the start-up is a row.
+     - tap_start at every corner
+     - 2.44 to 5.23 ns
+   * - 34
+     - With the tap on at ff_hot the squarer's gate reached about 2.28 V against the 1.98 V
+       rating.
+     - minor
+     - A capacitive divider, returned to a copy of tap_en, and a header opened only after it.
+     - tap_device_voltage at every corner
+     - at most 1.93 V (ff_hot)
+
+Checked and found sound by that review: the model's parameters come only from the driver and
+core block benches at the run's corner, the keying deck gives only the data edges and the
+comparison, leaving the carrier ripple out of the replay moves the core bench's start-up by at
+most 0.03 ns against the keying deck's first edge, the lag fit reproduces the 90% time at
+rf_out, Welch's estimate agrees with one periodogram of the whole record, a carrier phase set
+by each kick matches the transistors within 1 to 10 degrees, the target of 1800 counts and the
+synchroniser's sampling at 520 MHz, count saturation (4095 counts is about 1 GHz), ties and
+bypass, and the tap's load on the carrier (0.044% at tt).
 
 Open
 ----

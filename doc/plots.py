@@ -100,7 +100,7 @@ def model_plot(run):
     frequency = carrier_frequency(time, rf_out, 60e-9, 80e-9)
     transistors = envelope(time, rf_out, frequency)
     model = read_model_record(folder / "model_keying.txt")
-    modelled = envelope(model["time"], model["rf"], frequency)
+    modelled = model["envelope"]
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
     for axis, (start, stop) in zip(axes, ((15e-9, 35e-9), (75e-9, 95e-9))):

@@ -24,50 +24,59 @@ Image Transmitter for Wireless Capsule Endoscopy, Sections 3 and 4) and resized 
 ## Results
 
 Every figure below comes from `signoff run` on signoff/ook_tx.toml and signoff/tx_core.toml at
-commit 826c335. The core (switches, pair, damping switch, kick units and trim bank) is drawn and
-extracted with capacitance only. The driver, the match and the coils are schematics, which is why
-signoff labels the macro's rows "on the schematic". "Extracted core" below means the extracted
-core inside the schematic driver and match.
+commit 555d33c, where both end SIGNOFF PASS. The core (switches, pair, damping switch, kick
+units and trim bank) is drawn and extracted with capacitance only. The driver, the match, the
+tap and the coils are schematics, which is why signoff labels the macro's rows "on the
+schematic". "Extracted core" below means the extracted core inside the schematic driver, match
+and tap. Model figures come from the real-number model, fitted at the same corner from block
+benches that hold the extracted core.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
 | stream_tt, PRBS7 at 50 Mb/s | 0 errors | tt | 0 | extracted core |
 | stream | 0 errors | every corner | 0 at each | extracted core |
-| key_fast, start-up to 90% | at most 9 ns | tt / worst ss_cold | 1.90 / 4.41 ns | extracted core |
-| core_key_fast (signoff/tx_core.toml) | at most 9 ns | worst ss_cold | 4.41 ns | extracted core |
-| key_clean, decay to -30 dB | at most 6 ns | tt / worst ss_cold | 4.27 / 4.67 ns | extracted core |
+| key_fast, start-up to 90% | at most 9 ns | tt / worst ss_cold | 1.90 / 4.43 ns | extracted core |
+| core_key_fast (signoff/tx_core.toml) | at most 9 ns | worst ss_cold | 4.43 ns | extracted core |
+| key_clean, decay to -30 dB | at most 6 ns | tt / worst ss_cold | 4.25 / 4.68 ns | extracted core |
 | key_fast_mismatch, 20 samples | at most 9 ns | tt | 1.90 ns | extracted core |
-| key_clean_mismatch, 20 samples | at most 6 ns | tt | 4.32 ns | extracted core |
-| key_fast and key_clean over 20 samples | at most 9 / 6 ns | ss_cold | 4.44 / 4.68 ns | extracted core |
-| reach, output power | at least -6 dBm | ss_hot | +3.55 dBm | extracted core |
-| channel, best-code error | at most 1% | tt / worst ff_hot | 0.19 / 0.55% | extracted core |
+| key_clean_mismatch, 20 samples | at most 6 ns | tt | 4.29 ns | extracted core |
+| key_fast and key_clean over 20 samples | at most 9 / 6 ns | ss_cold | 4.46 / 4.70 ns | extracted core |
+| reach, output power | at least -6 dBm | ss_hot | +3.56 dBm | extracted core |
+| channel, best-code error | at most 1% | tt / worst ff_hot | 0.14 / 0.51% | extracted core |
 | trim_step | at most 1.8% | tt / worst ss_cold | 1.42 / 1.65% | extracted core |
-| channel_mismatch, 10 samples | at most 1% | tt / ss_cold | 0.24 / 0.38% | extracted core |
+| channel_mismatch, 10 samples | at most 1% | tt / ss_cold | 0.19 / 0.44% | extracted core |
 | trim_step_mismatch, 10 samples | at most 1.8% | tt / ss_cold | 1.42 / 1.65% | extracted core |
-| untrimmed carrier, code 100 | reported | tt (range over corners) | 457.2 MHz (447.4 to 457.2) | extracted core |
+| untrimmed carrier, code 100 | reported | tt (range over corners) | 457.0 MHz (447.2 to 457.0) | extracted core |
 | startup_all_codes | 8 codes | every corner | 8 | extracted core |
-| supply ends, 1.62 and 1.98 V | as key_fast, key_clean, channel, trim_step | tt, ss_cold, ff_hot | 4.41 ns, 4.71 ns, 0.44%, 1.65% | extracted core |
-| ff at 1.98 V and 0 C | as key_fast, key_clean, channel | ff_hot at 0 C | 1.75 ns, 4.02 ns, 0.24% | extracted core |
+| supply ends, 1.62 and 1.98 V | as key_fast, key_clean, channel, trim_step | tt, ss_cold, ff_hot | 4.43 ns, 4.70 ns, 0.49%, 1.65% | extracted core |
+| ff at 1.98 V and 0 C | as key_fast, key_clean, channel | ff_hot at 0 C | 1.75 ns, 4.00 ns, 0.21% | extracted core |
 | average_power, PRBS7 at 50 Mb/s | at most 6 mW | tt | 5.15 mW | extracted core |
-| idle_current | at most 2 uA | ff_hot | 0.065 uA | extracted core |
+| idle_current | at most 2 uA | ff_hot | 0.34 uA | extracted core |
+| model_agreement, start-up | within 1.5 ns | tt (every corner printed) | 0.08 ns (at most 0.35 ns) | model and extracted core |
+| model_prbs15, PRBS15 at 50 Mb/s | 0 errors | every corner | 0 at each | model |
+| occupied_bandwidth, 99% (stretch) | reported | tt (range over corners) | 204 MHz (160 to 204) | model |
+| model_key_fast, model_key_clean | at most 9 / 6 ns | worst ss_cold | 4.74 / 4.51 ns | model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | once | 0, 0 | RTL in Icarus |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | slow and fast Liberty | 0, 0.606 ns, 0.183 ns | stock flow, sky130hd |
+| tap_quiet, tap_frequency, tap_duty, tap_start, tap_device_voltage | own rows | every corner | 0 edges, 0.0002%, 49.1 to 53.7%, at most 5.23 ns, at most 1.93 V | extracted core |
 | match_input | 100 to 130 ohm | every corner | 115.4 to 124.9 ohm | schematic |
 | stream_100 (stretch) | 0 errors | every corner | 0 at each | extracted core |
-| reach_typical (stretch) | at least 0 dBm | tt | +5.36 dBm | extracted core |
-| device_voltage (stretch) | at most 1.98 V | tt / worst ff_hot | 2.44 / 3.19 V, missed | extracted core |
+| reach_typical (stretch) | at least 0 dBm | tt | +5.37 dBm | extracted core |
+| device_voltage (stretch) | at most 1.98 V | tt / worst ff_hot | 2.44 / 3.16 V, missed | extracted core |
 | DRC, LVS, PEX of tx_core | clean, match | | clean, match | layout |
-| model_agreement, model_prbs15 | | tt | not built | model |
-| logic_bench, logic_reset, flow rows | | | not built | logic |
+| planted faults | caught | | all four | |
 
 The channel at the crossings that signoff does not run is recorded in the datasheet, from
-`make crossings`, and its misses are listed. The rows still open are listed in `signoff/pending`, which CI prints. The datasheet is
-doc/datasheet.rst, the design review doc/design_review.rst and the design failure notes
-doc/failures.rst.
+`make crossings`, and its misses are listed. The rows still open are listed in
+`signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst, the design review
+doc/design_review.rst and the design failure notes doc/failures.rst.
 
 ## Tools
 
 The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout for the drawn
-core, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on
-the machine. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means
+core, Icarus Verilog for the model and the logic, Yosys, OpenROAD and OpenROAD-flow-scripts
+(`$FLOW_HOME`) for the logic's flow, Python 3 with numpy and pytest, GNU make, and `signoff`, the
+sign-off command installed on the machine. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 ## Use
@@ -79,7 +88,9 @@ that everything that failed is on the pending list.
 | `make gds` | draws the core with Magic from layout/tx_core.tcl into build/gds/tx_core.gds |
 | `make layout-plot` | redraws doc/tx_core_layout.png from that GDS |
 | `make blocks` | the block benches of the design review at tt and ss_cold |
-| `make keying CORNER=ss_cold` | one macro bench at one corner (also channel, idle, stream100, match) |
+| `make keying CORNER=ss_cold` | one macro bench at one corner (also channel, idle, stream100, match, model) |
+| `make logic` | the trim search's testbench and reset test in Icarus |
+| `make flow` | the trim search through the stock OpenROAD flow, with its slack at the slow and fast corners |
 | `make crossings` | keying and channel at the crossings of the supply, temperature and passive ranges, and idle at the hot ones, from benches/crossings.toml; outside CI |
 | `make stimulus` | regenerates the PRBS7 sources in tests/cases |
 | `make plots` | redraws the datasheet plots from the last `make signoff` |
@@ -88,10 +99,14 @@ that everything that failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: tx_driver, tx_switch, tx_osc, tx_damp, tx_trim, tx_kick, tx_match, coil, tx_core, ook_tx |
+| spice/ | one subcircuit a file: tx_driver, tx_switch, tx_osc, tx_damp, tx_trim, tx_kick, tx_match, tx_tap, coil, tx_core, ook_tx |
+| model/ | the real-number SystemVerilog model of the macro and its stimulus harness |
+| rtl/ | the power-up trim search |
+| tb/ | its self-checking testbench around the model, its reset test and their runner |
+| flow/ | the stock OpenROAD flow script, its configuration and constraints |
 | layout/ | the Magic script that draws the core, its plot, and its wiring resistance budget (layout/rbudget.py) |
 | benches/ | ngspice decks of the macro and of the blocks, the shared trim sweep, and the crossings configuration |
-| meas/ | envelope, carrier frequency, slicer and PRBS generator, in Python with numpy |
+| meas/ | envelope, carrier frequency, slicer, spectrum, PRBS generator, tap measurement and the model bench with its fits, in Python with numpy |
 | signoff/ | the configurations (macro, drawn core), the locked limits copied from the specification, and the pending list |
-| tests/ | measurement tests; tests/cases holds the generated PRBS7 sources, tests/faults the planted faults |
+| tests/ | measurement and model tests; tests/cases holds the generated PRBS7 sources, tests/faults the planted faults |
 | doc/ | datasheet, design review, failure notes and plots |
