@@ -22,11 +22,11 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_run.sv", "model/tx_model.sv"]
 
 # the driver's outputs are replayed sample by sample over each edge and then held at their
-# mean level; the carrier that the kick units couple back onto on and on_b is left out
+# mean level, which leaves out the carrier that the kick units couple back onto on and on_b
 REPLAY_WINDOW = (-0.2e-9, 0.8e-9)
 REPLAY_SETTLE = 1.5e-9
 
-# keying on the model steps finely; PRBS15 steps at 50 ps and records every 400 ps
+# model steps, fine for keying and coarse for PRBS15
 KEYING_STEP = 10e-12
 PRBS_STEP = 50e-12
 PRBS_DECIMATE = 8
@@ -38,7 +38,7 @@ SPECTRUM_SEGMENT = 65536
 # to the spurious emissions
 SPECTRUM_SPAN = 1.5 * 450e6
 
-# the tank's common mode is read once the switches' own transient has passed; a recovery
+# the tank's common mode is read once the switches' own transient has passed, and a recovery
 # slower than the ceiling is taken as none
 COMMON_SETTLE = 5e-9
 COMMON_TAU_CEILING = 1e-3

@@ -66,15 +66,15 @@ module tx_model #(
     common = common_idle_v;
   end
 
-  // switches closed: the data edge after the driver's delay
+  // switches, a driver delay after each data edge
   logic switched = 1'b0;
   always @(data)
     if (data) switched <= #(delay_on_s * 1e12) 1'b1;
     else switched <= #(delay_off_s * 1e12) 1'b0;
 
-  // the supply edge kicks the tank and sets the carrier's phase; the kick and the growth
-  // that follows depend on how far the tank's common mode has recovered since the last burst,
-  // from common_zero_v one zero bit after a burst to common_idle_v after a long zero
+  // kick and carrier phase at each closing edge. The kick and the growth that follows depend
+  // on how far the tank's common mode has recovered since the last burst, from common_zero_v
+  // one zero bit after it to common_idle_v after a long zero.
   real growth_per_s;
 
   always @(posedge switched) begin
@@ -113,7 +113,7 @@ module tx_model #(
     envelope_v = y;
     rf_v = y * $cos(phase);
 
-    // supply: the stack while switched, leakage otherwise, and the driver's charge per edge
+    // supply current by state, and the driver's charge per edge
     supply_a = (switched ? supply_on_a : supply_off_a) + edge_charge / STEP_S;
     edge_charge = 0.0;
   end
