@@ -201,7 +201,7 @@ Crossings
 
 Outside CI, ``make crossings`` runs keying and channel at the crossings that the supply,
 temperature and passive ranges allow, and idle at the hot ones (benches/crossings.toml). The
-figures below come from that target at commit 826c335 with the extracted core. The supply
+figures below come from that target at commit 555d33c with the extracted core. The supply
 crossings that a row can reach are also rows in signoff/ook_tx.toml (key_fast_supply_ends,
 key_clean_supply_ends, channel_supply_ends, trim_step_supply_ends and the ff_cold rows), so CI
 holds them.
@@ -216,72 +216,72 @@ holds them.
      - Best-code error (%)
      - Largest step (%)
    * - ss, 1.62 V, 0 C, MIM low
-     - 000 (483.3)
-     - 4.23
-     - 4.28
-     - 7.40 (missed)
+     - 000 (483.1)
+     - 4.24
+     - 4.30
+     - 7.35 (missed)
      - 1.53
    * - ss, 1.62 V, 85 C, MIM low
-     - 000 (477.0)
+     - 000 (476.8)
      - 3.14
-     - 4.23
-     - 6.00 (missed)
+     - 4.24
+     - 5.95 (missed)
      - 1.48
    * - ff, 1.98 V, 85 C, MIM high
-     - 111 (424.2)
+     - 111 (423.9)
      - 1.89
-     - 4.37
-     - 5.74 (missed)
+     - 4.39
+     - 5.79 (missed)
      - 1.33
    * - ff, 1.62 V, 85 C, MIM low
-     - 000 (462.3)
+     - 000 (462.1)
      - 1.93
-     - 4.71
-     - 2.74 (missed)
+     - 4.70
+     - 2.69 (missed)
      - 1.38
    * - ff, 1.62 V, 85 C, MIM high
-     - 110 (450.8)
+     - 110 (450.5)
      - 1.95
-     - 4.73
-     - 0.18
+     - 4.79
+     - 0.12
      - 1.50
    * - ff, 1.62 V, 0 C, MIM low
-     - 000 (464.2)
+     - 000 (464.0)
      - 1.91
-     - 5.28
-     - 3.16 (missed)
+     - 5.29
+     - 3.12 (missed)
      - 1.39
    * - ff, 1.98 V, 0 C, MIM low
-     - 111 (451.1)
+     - 111 (450.9)
      - 1.75
-     - 4.02
-     - 0.24
+     - 4.00
+     - 0.21
      - 1.20
    * - ss, 1.98 V, 0 C, MIM high
-     - 111 (449.2)
-     - 1.83
-     - 4.33
-     - 0.19
+     - 111 (448.9)
+     - 1.84
+     - 4.34
+     - 0.24
      - 1.45
    * - tt, 1.62 V
-     - 000 (448.0)
-     - 3.09
-     - 4.46
-     - 0.44
+     - 000 (447.8)
+     - 3.11
+     - 4.45
+     - 0.49
      - 1.52
    * - tt, 1.98 V
-     - 110 (450.3)
+     - 110 (450.1)
      - 1.81
-     - 4.13
-     - 0.08
+     - 4.15
+     - 0.03
      - 1.33
 
-Idle current at the hot crossings is at most 0.065 uA. Start-up and decay hold at every
+Idle current at the hot crossings is at most 0.34 uA. Start-up and decay hold at every
 crossing. The channel misses where the MIM corner is opposite to the transistor corner, and at
 ff with 1.62 V and MIM low. The three bits span 11.4% at ss_cold, so with the 1% window one code
 may spread by at most 1.136 over every condition. The MIM corners alone move code 100 by 1.122
-(455.6 to 511.1 MHz at ss, 1.62 V, 0 C), and the supply, process and temperature move it from
-430.6 MHz (ss, 1.98 V, 0 C) to 488.5 MHz (ff, 1.62 V, 0 C), a ratio of 1.134. These misses are
+(455.3 to 510.8 MHz at ss, 1.62 V, 0 C), and the supply, process and temperature move it from
+430.4 MHz (ss, 1.98 V, 0 C) to 488.3 MHz (ff, 1.62 V, 0 C), a ratio of 1.135. These misses are
 listed in signoff/pending.
 
 Drawn core
