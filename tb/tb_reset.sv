@@ -42,19 +42,7 @@ module tb_reset;
     logic       done;
     logic       fail;
 
-    trim_search dut (
-      .clk_ref(clk_ref),
-      .rst_n(rst_n),
-      .bypass(bypass),
-      .trim_pin(trim_pin),
-      .carrier(carrier),
-      .tx_data(tx_data),
-      .data(data),
-      .tap_en(tap_en),
-      .trim(trim),
-      .done(done),
-      .fail(fail)
-    );
+    trim_search dut (.*);
 
     initial begin
       carrier = 1'bx;

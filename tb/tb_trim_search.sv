@@ -49,19 +49,7 @@ module tb_trim_search;
 
   always @(posedge carrier) carrier_edges++;
 
-  trim_search dut (
-    .clk_ref(clk_ref),
-    .rst_n(rst_n),
-    .bypass(bypass),
-    .trim_pin(trim_pin),
-    .carrier(carrier),
-    .tx_data(tx_data),
-    .data(data),
-    .tap_en(tap_en),
-    .trim(trim),
-    .done(done),
-    .fail(fail)
-  );
+  trim_search dut (.*);
 
   tx_model #(.STEP_S(1e-9)) model (
     .data(model_data),
