@@ -250,7 +250,8 @@ the specification and the plan and worked cases through the change on a schemati
        now the kick plus growth.
      - key_fast and key_fast_mismatch_ss_cold at every corner and sample; fault_circuit_keying
        (a narrow header driver, which slows the kick edge)
-     - 4.41 ns at ss_cold; with the fault, 12.42 ns at ss_cold, caught (signoff run)
+     - 4.41 ns at ss_cold; with the fault, 12.42 ns at ss_cold, caught (signoff run); 4.43 and
+       13.05 ns at commit 555d33c
    * - 20
      - 0.92 pF more on each driver output put the on/on_b skew at 99 ps at ss_cold (budget
        50 ps) and let the header conduct after damp closed at ff_hot.

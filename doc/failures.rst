@@ -165,7 +165,8 @@ opened. The model's switch-open delay became -0.6 ns, which Icarus took as a del
 ends, so the model's envelope never fell. The delay is now held at zero or more, because a
 decay cannot start before its data edge. That fault moved no model figure past its limit
 (model decay 5.8 ns at tt against 6 ns), so the planted model fault is the narrow pull-up of
-the last on stage, which the model catches at 9.46 ns at ss_cold.
+the last on stage, which model_key_fast catches at 9.50 ns at ss_cold (signoff run at commit
+555d33c).
 
 Model growth read from the common-mode step
 -------------------------------------------
@@ -180,17 +181,18 @@ Model start-up after one zero bit
 The model started every burst from the kick that follows a long zero. On transistors the tank's
 common mode is still near 0.84 V one zero bit after a burst (1.57 V at idle, ss_hot), and that
 edge starts in 3.15 to 3.25 ns against 1.95 ns from idle, so the model was 1.46 ns fast at
-ss_hot. The driver and core block benches now key a one, one zero bit and a one. The model
+ss_hot (signoff run at commit a983c0a). The driver and core block benches now key a one, one zero bit and a one. The model
 carries the common mode, which relaxes toward idle while the switches are open, and sets the
 kick and the growth rate at each edge between their values from idle and after one zero bit.
-The model's error at ss_hot fell to 0.31 ns.
+The model's error at ss_hot fell to 0.29 ns (signoff run at commit 555d33c).
 
 Model envelope averaged twice
 -----------------------------
 The model's parameters are fitted on envelopes averaged over one carrier period, and its
 output was then measured through the same average again, which made the model's start-up 0.2 to
 0.4 ns slow and its decay about 0.4 ns long. The model's own envelope is now measured as it is.
-At tt the model's decay went from 4.64 to 4.12 ns against 4.27 ns on transistors.
+At tt the model's decay went from 4.64 ns (signoff run at commit a983c0a) to 4.11 ns against
+4.25 ns on transistors (signoff run at commit 555d33c).
 
 Replayed switch gates held on a ramp
 ------------------------------------
@@ -220,3 +222,34 @@ buffered copy of tap_en, whose rise lifts the gate from 0 V to near its trip poi
 of tap_en and en opens the header only after en has risen. The tap bench raises tap_en with
 the data edge from the off state and prints the squarer's largest device voltage (at most
 1.93 V, ff_hot) and its start-up (at most 5.2 ns, ss_cold).
+
+Driver outputs replayed flat
+----------------------------
+The core bench first replayed the driver's outputs sample by sample near each edge and refused
+them if they moved elsewhere. The kick units couple the carrier back onto on and on_b through
+the driver's output resistance (about 0.1 V peak on on at tt), so the check failed on a sound
+driver. The replay now holds each output at its mean over the burst, and the model is compared
+with the keying deck, which carries the ripple, to show that leaving it out costs little.
+
+Trim search on a dead carrier
+-----------------------------
+The first search kept the code nearest the target even when every count was zero, so with no
+carrier it ended with done asserted and code 000 (433 MHz at tt, 424 MHz at ss_hot) and nothing
+flagged. The OR of the transmit data into the macro's data pin and the tap enable were not in
+the logic either, so the flow never saw them. A count more than an eighth of the target away is
+now never kept, an empty search returns trim to trim_pin and asserts fail, and the search drives
+data and tap_en itself. The testbench has cases with a dead tap, dead codes and a distant table.
+
+Tap frequency read over too short a window
+------------------------------------------
+The tap bench first compared the tap with the carrier over 18 ns, and at ss_hot the two fitted
+frequencies differed by 0.038% while the carrier was still settling, close to the 0.05% first
+chosen for the own row tap_frequency. The window was lengthened to 38 ns, which gave at most
+0.013%, and the row, which only needs to catch a skipped or extra edge (several percent over the
+window), was set at 0.1% before it was first committed.
+
+Logic figures printed twice
+---------------------------
+The logic runner echoed the testbench's failure lines by matching lines that start with fail,
+which also matched its own ``failures = N`` line, so that figure reached signoff twice. It now
+matches only ``fail:`` lines.
