@@ -1,11 +1,12 @@
-model core: tx_core with its coil and match, switch gates replayed from the driver bench
+model core: tx_core with its coil, match and tap, switch gates replayed from the driver bench
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/ook_tx.spice
 
 vdd vdd 0 {vdd}
 
-* the driver's outputs as recorded with this load, through a small source resistance
+* the driver's edges as recorded with this load and its levels between them, through a small
+* source resistance
 .include $SIGNOFF_DIR/replay.spice
 ron on_source on 5
 ron_b on_b_source on_b 5

@@ -1,4 +1,4 @@
-model driver: delays and charge of tx_driver loaded by the core, coil and match
+model driver: delays and charge of tx_driver loaded by the core, coil, match and tap
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/ook_tx.spice
