@@ -18,6 +18,7 @@ xp_run2 run_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 * about 17 fF. The rise of en also lifts the gate from 0 V to near its trip point at turn-on.
 xcouple tank gate sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xshunt gate en sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* about 100 kohm biases the gate at the trip point and barely loads the divider at 450 MHz
 xfeedback square gate vss sky130_fd_pr__res_high_po_0p35 l=110
 xp_head head run_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_square square gate head vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

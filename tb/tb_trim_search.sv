@@ -101,7 +101,7 @@ module tb_trim_search;
   endfunction
 
   // a window can catch one edge more or less than its exact count, so every code that some
-  // such rounding lets win is accepted; with exact counts only the lower code of a tie is.
+  // such rounding lets win is accepted. With exact counts only the lower code of a tie is, and
   // a failure is accepted only where every code can lie beyond the limit.
   task automatic acceptable_codes(input bit exact, output logic [7:0] codes, output bit may_fail);
     real low_error [0:7];
@@ -302,7 +302,7 @@ module tb_trim_search;
     bypass = 1'b0;
     await_search("search after a failed one", 1'b0);
 
-    // Half periods of whole femtoseconds (the model's precision) and a reference 26 ppm slow
+    // half periods of whole femtoseconds (the model's precision) and a reference 26 ppm slow
     // fit exactly 1808 and 1792 prescaled periods into the window, so both counts are exact
     // whatever the carrier phase and the tie is decided by the comparison alone.
     period_ps = 31250.828;
