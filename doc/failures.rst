@@ -165,7 +165,7 @@ opened. The model's switch-open delay became -0.6 ns, which Icarus took as a del
 ends, so the model's envelope never fell. The delay is now held at zero or more, because a
 decay cannot start before its data edge. That fault moved no model figure past its limit
 (model decay 5.8 ns at tt against 6 ns), so the planted model fault is the narrow pull-up of
-the last on stage, which model_key_fast catches at 9.50 ns at ss_cold (signoff run at commit
+the last on stage, which the model catches at 9.50 ns at ss_cold (signoff run at commit
 555d33c).
 
 Model growth read from the common-mode step
