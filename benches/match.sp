@@ -7,6 +7,11 @@ vdd vdd 0 {vdd}
 * tank_p side, 50 ohm antenna
 iin 0 in dc 0 ac 1
 ibal 0 bal dc 0 ac 1
+
+* dc paths for the operating point
+rin in 0 1g
+rbal bal 0 1g
+
 xmatch in bal out 0 tx_match
 rload out 0 50
 

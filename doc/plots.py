@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.channel import measure_carrier
 from meas.envelope import carrier_frequency, envelope
-from meas.model_bench import read_model_record
+from model.model_bench import read_model_record
 from meas.prbs import prbs
 from meas.spectrum import occupied_bandwidth, power_spectrum
 from meas.stream import measure_stream

@@ -8,9 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.model_bench import prbs_edges, read_model_record, run_model  # noqa: E402
-from meas.model_fit import fit_decay, fit_growth, fit_lag, first_order_lag  # noqa: E402
-from meas.model_fit import recovery_time  # noqa: E402
+from model.model_bench import prbs_edges, read_model_record, run_model  # noqa: E402
+from model.model_fit import fit_decay, fit_growth, fit_lag, first_order_lag  # noqa: E402
+from model.model_fit import recovery_time  # noqa: E402
 from meas.spectrum import harmonic_dbc, occupied_bandwidth, power_spectrum, record_bandwidth  # noqa: E402
 from meas.wave import MeasureError  # noqa: E402
 

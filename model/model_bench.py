@@ -7,16 +7,17 @@ from string import Template
 
 import numpy as np
 
-from .channel import CODES, best_code, is_running, measure_carrier
-from .cli import report, run_directory
-from .envelope import data_edges, envelope, window_mean
-from .keying import PULSES, measure_keying
+from meas.channel import CODES, best_code, is_running, measure_carrier
+from meas.cli import report, run_directory
+from meas.envelope import data_edges, envelope, window_mean
+from meas.keying import PULSES, measure_keying
+from meas.prbs import prbs
+from meas.spectrum import harmonic_dbc, record_bandwidth
+from meas.stream import measure_stream
+from meas.wave import MeasureError, read_wrdata
+
 from .model_fit import (edge_charge, fit_decay, fit_growth, fit_lag, period_mean, recovery_time,
                         settled_amplitude, switch_times)
-from .prbs import prbs
-from .spectrum import harmonic_dbc, record_bandwidth
-from .stream import measure_stream
-from .wave import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_run.sv", "model/tx_model.sv"]

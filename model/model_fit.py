@@ -1,7 +1,7 @@
 import numpy as np
 
-from .envelope import first_reaching, interpolate_crossing, window_mean
-from .wave import MeasureError
+from meas.envelope import first_reaching, interpolate_crossing, window_mean
+from meas.wave import MeasureError
 
 # growth is fitted between these fractions of the settled amplitude, above the kick's own
 # transient and up to the 90% that start-up is timed at

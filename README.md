@@ -100,13 +100,13 @@ that everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: tx_driver, tx_switch, tx_osc, tx_damp, tx_trim, tx_kick, tx_match, tx_tap, coil, tx_core, ook_tx |
-| model/ | the real-number SystemVerilog model of the macro and its stimulus harness |
+| model/ | the real-number SystemVerilog model of the macro, its stimulus harness, and the model bench with its fits in Python |
 | rtl/ | the power-up trim search |
 | tb/ | its self-checking testbench around the model, its reset test and their runner |
 | flow/ | the stock OpenROAD flow script, its configuration and constraints |
 | layout/ | the Magic script that draws the core, its plot, and its wiring resistance budget (layout/rbudget.py) |
 | benches/ | ngspice decks of the macro and of the blocks, the shared trim sweep, and the crossings configuration |
-| meas/ | envelope, carrier frequency, slicer, spectrum, PRBS generator, tap measurement and the model bench with its fits, in Python with numpy |
+| meas/ | envelope, carrier frequency, slicer, spectrum, PRBS generator and tap measurement, in Python with numpy |
 | signoff/ | the configurations (macro, drawn core), the locked limits copied from the specification, and the pending list |
 | tests/ | measurement and model tests; tests/cases holds the generated PRBS7 sources, tests/faults the planted faults |
 | doc/ | datasheet, design review, failure notes and plots |
