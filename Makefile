@@ -50,7 +50,7 @@ doc/tx_core_layout.png: build/gds/tx_core.gds layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/tx_core.gds -rd png=$@
 
 # single benches at one corner, while designing
-keying channel idle stream100 match model: gds
+keying stress channel idle stream100 match model: gds
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the trim search through the stock OpenROAD flow
@@ -71,16 +71,16 @@ blocks: gds
 	  done; \
 	done
 
-# keying and channel at the crossings of the supply, temperature and passive ranges,
+# keying, stress and channel at the crossings of the supply, temperature and passive ranges,
 # and idle at the hot ones; outside ci, recorded in the datasheet
-CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high,tt_low_supply,tt_high_supply,ss_cold_high_supply,ff_cold_high_supply,ff_cold_low_supply
+CROSSINGS := ss_cold_cap_low,ss_hot_cap_low,ff_hot_cap_high,ff_cold_high_supply_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high,tt_low_supply,tt_high_supply,ss_cold_high_supply,ff_cold_high_supply,ff_cold_low_supply
 HOT_CROSSINGS := ss_hot_cap_low,ff_hot_cap_high,ff_hot_low_supply,ff_hot_low_supply_cap_high
 JOBS ?= 4
 
 # a crossing that misses a row still runs the rest, and the target fails at the end
 crossings: $(STIMULUS) gds
 	status=0; \
-	$(SIGNOFF) sim benches/crossings.toml keying channel --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml keying stress channel --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/run || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml idle --corner $(HOT_CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/idle || status=1; \
 	exit $$status
 

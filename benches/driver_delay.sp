@@ -26,7 +26,7 @@ xdamp mid mid damp 0 tx_damp
 
 * the kick units on both switch gates, and the tank capacitance behind them at code 011
 xkick on on_b mid mid tx_kick
-xtrim mid mid trim0 trim1 trim2 vdd_stack 0 tx_trim
+xtrim mid mid trim0 trim1 trim2 en0 en1 en2 sw0p sw0n sw1p sw1n sw2p sw2n vdd_stack 0 tx_trim
 vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}

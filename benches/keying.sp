@@ -9,17 +9,14 @@ vdata data_src 0 pwl(0 0 20n 0 20.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd}
 
 .control
 save v(rf_out) v(data) v(xdut.tank_p) v(xdut.tank_n)
-+ v(xdut.xcore.vtop) v(xdut.xcore.vbot) v(xdut.on) v(xdut.on_b) v(xdut.damp) v(vdd)
 * trim to the code nearest 450 MHz
 source benches/trim_sweep.ctl
 
 tran 20p 345n
 linearize v(rf_out) v(data) v(xdut.tank_p) v(xdut.tank_n)
-+ v(xdut.xcore.vtop) v(xdut.xcore.vbot) v(xdut.on) v(xdut.on_b) v(xdut.damp) v(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata keying.txt v(rf_out) v(data) v(xdut.tank_p) v(xdut.tank_n)
-+ v(xdut.xcore.vtop) v(xdut.xcore.vbot) v(xdut.on) v(xdut.on_b) v(xdut.damp) v(vdd)
 .endc
 .end

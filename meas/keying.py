@@ -4,7 +4,6 @@ import sys
 import numpy as np
 
 from .cli import report, run_directory
-from .device_voltage import DEVICES, device_peaks, worst_device
 from .envelope import (SETTLED_LENGTH, carrier_frequency, data_edges, envelope, first_reaching,
                        last_above, window_mean)
 from .wave import MeasureError, read_wrdata
@@ -15,10 +14,6 @@ LOAD_OHMS = 50.0
 # below this the oscillator has not started, and t_on would be timed on numerical noise
 MINIMUM_AMPLITUDE = 0.01
 PULSES = 4
-
-# record columns of the core's nets other than the tank, which have options of their own
-CORE_COLUMNS = {"vtop": "v(xdut.xcore.vtop)", "vbot": "v(xdut.xcore.vbot)", "on": "v(xdut.on)",
-                "on_b": "v(xdut.on_b)", "damp": "v(xdut.damp)", "vdd": "v(vdd)"}
 
 
 def data_pulses(time, data):
@@ -87,16 +82,6 @@ def power_dbm(amplitude):
     return 10 * np.log10(amplitude ** 2 / (2 * LOAD_OHMS) / 1e-3)
 
 
-def device_figures(peaks):
-    _, peak, _ = worst_device(peaks)
-    return [("v_device_peak_v", peak)] + [(f"v_{device}_peak_v", peaks[device][0]) for device in peaks]
-
-
-def device_note(peaks):
-    device, peak, (first, second) = worst_device(peaks)
-    return f"largest device voltage: {device}, {first} to {second}, {peak:.4g} V"
-
-
 def keying_figures(bursts, tanks):
     figures = [
         ("t_on_ns", max(burst["t_on"] for burst in bursts) * 1e9),
@@ -130,15 +115,7 @@ def main(argv=None):
             raise wave.error(error) from None
         if len(bursts) != PULSES:
             raise wave.error(f"{len(bursts)} data pulses where the keying stimulus has {PULSES}")
-
-        columns = dict(CORE_COLUMNS, tank_p=options.tank_p, tank_n=options.tank_n)
-        nets = {net: wave.column(column) for net, column in columns.items()}
-        try:
-            peaks = device_peaks(nets, DEVICES)
-        except MeasureError as error:
-            raise wave.error(error) from None
-        print(device_note(peaks), file=sys.stderr)
-        return keying_figures(bursts, tanks) + device_figures(peaks)
+        return keying_figures(bursts, tanks)
 
     report(measure)
 

@@ -23,7 +23,7 @@ SQUARER = {
     "p_square": {"gate": "gate", "drain": "square", "source": "head"},
     "n_square": {"gate": "gate", "drain": "square", "source": "vss"},
 }
-SQUARER_TERMINALS = ("gate", "drain", "source")
+SQUARER_PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"))
 SQUARER_COLUMNS = {"gate": "v(xdut.xtap.gate)", "square": "v(xdut.xtap.square)", "head": "v(xdut.xtap.head)"}
 
 
@@ -89,7 +89,7 @@ def squarer_peak(records):
     for record in records:
         nets = {net: record.column(column) for net, column in SQUARER_COLUMNS.items()}
         try:
-            found = worst_device(device_peaks(nets, SQUARER, SQUARER_TERMINALS))
+            found = worst_device(device_peaks(nets, SQUARER, SQUARER_PAIRS))
         except MeasureError as error:
             raise record.error(error) from None
         if worst is None or found[1] > worst[1]:

@@ -1,4 +1,4 @@
-.subckt tx_trim tank_p tank_n trim0 trim1 trim2 vdd vss
+.subckt tx_trim tank_p tank_n trim0 trim1 trim2 en0 en1 en2 sw0p sw0n sw1p sw1n sw2p sw2n vdd vss
 
 * fixed load: with the kick units and the 36.4 nH coil, puts 450 MHz at tt between
 * codes 010 and 011 on the extracted core; tank_n carries six more units so that its

@@ -14,11 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.channel import best_code, channel_figures, largest_step  # noqa: E402
-from meas.device_voltage import DEVICES, device_peaks, worst_device  # noqa: E402
+from meas.device_voltage import CORE, DEVICES, device_peaks, junction_forward, mos, worst_device  # noqa: E402
 from meas.envelope import carrier_frequency, envelope  # noqa: E402
 from meas.keying import keying_figures, measure_keying, power_dbm  # noqa: E402
 from meas.prbs import prbs7, prbs15  # noqa: E402
 from meas.slicer import slice_envelope  # noqa: E402
+from meas.stress import COLUMNS as STRESS_COLUMNS, measure_stress  # noqa: E402
 from meas.stream import measure_stream  # noqa: E402
 from meas.wave import MeasureError, read_wrdata  # noqa: E402
 
@@ -177,34 +178,20 @@ def test_keying_reports_worse_edge_in_either_order(slow):
     assert printed["t_off_ns"] == max(printed[f"t_off_{number}_ns"] for number in range(1, 5))
 
 
-def core_columns(time, rf_out, data):
-    """Core nets around a keyed tank, the supply switches and the damping gate following data."""
-    return {"v(xdut.tank_p)": 0.9 + 0.4 * rf_out, "v(xdut.tank_n)": 0.9 - 1.2 * rf_out,
-            "v(xdut.xcore.vtop)": np.full_like(time, 1.75), "v(xdut.xcore.vbot)": np.full_like(time, 0.05),
-            "v(xdut.on)": data, "v(xdut.on_b)": VDD - data, "v(xdut.damp)": VDD - data,
-            "v(vdd)": np.full_like(time, VDD)}
-
-
 def test_keying_cli(tmp_path):
     time, rf_out, data = keying_record()
     write_record(tmp_path / "keying.txt", time,
-                 {"v(rf_out)": rf_out, "v(data)": data, **core_columns(time, rf_out, data)})
+                 {"v(rf_out)": rf_out, "v(data)": data, "v(xdut.tank_p)": 0.9 + 0.4 * rf_out,
+                  "v(xdut.tank_n)": 0.9 - 1.2 * rf_out})
     result = run_cli("meas.keying", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert list(printed) == ["t_on_ns", "t_off_ns", "pout_dbm", "amp_tank_p_v", "amp_tank_n_v",
                              "t_on_1_ns", "t_on_2_ns", "t_on_3_ns", "t_on_4_ns",
-                             "t_off_1_ns", "t_off_2_ns", "t_off_3_ns", "t_off_4_ns",
-                             "v_device_peak_v", "v_m1_peak_v", "v_m2_peak_v", "v_damp_peak_v",
-                             "v_header_peak_v", "v_footer_peak_v"]
+                             "t_off_1_ns", "t_off_2_ns", "t_off_3_ns", "t_off_4_ns"]
     assert printed["pout_dbm"] == pytest.approx(power_dbm(AMPLITUDE), abs=0.1)
     assert printed["amp_tank_p_v"] == pytest.approx(0.4 * AMPLITUDE, rel=0.01)
     assert printed["amp_tank_n_v"] == pytest.approx(1.2 * AMPLITUDE, rel=0.01)
-
-    # tank_n's trough against the body of M1 at vdd
-    assert printed["v_m1_peak_v"] == pytest.approx(VDD - 0.9 + 1.2 * AMPLITUDE, abs=1e-3)
-    assert printed["v_device_peak_v"] == pytest.approx(VDD, abs=1e-3)
-    assert "largest device voltage" in result.stderr
 
 
 # device voltage
@@ -217,7 +204,7 @@ def tank_nets(swing=1.2, samples=2001):
 
 
 def test_device_peaks_known_answer():
-    peaks = device_peaks(tank_nets())
+    peaks = device_peaks(tank_nets(), CORE)
     assert peaks["m1"][0] == pytest.approx(2.4, abs=1e-3)
     assert peaks["m1"][1] == ("gate", "drain")
     assert peaks["m2"][0] == pytest.approx(2.4, abs=1e-3)
@@ -227,12 +214,21 @@ def test_device_peaks_known_answer():
     assert peaks["footer"][0] == pytest.approx(VDD, abs=1e-9)
 
 
+def test_drain_and_source_to_body_are_not_rated_pairs():
+    samples = 100
+    nets = {"g": np.full(samples, 1.0), "d": np.full(samples, 3.0), "s": np.full(samples, 3.0),
+            "b": np.full(samples, -1.0)}
+    device = {"x": mos("n", "g", "d", "s", "b")}
+    # 4 V from drain and source to body, 2 V across each rated pair
+    assert device_peaks(nets, device)["x"] == (pytest.approx(2.0), ("gate", "source"))
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_device_peak_takes_either_polarity(sign):
     samples = 1000
     drain = np.where(np.arange(samples) < samples // 2, 1.0, -2.5) * sign
     nets = {"g": np.zeros(samples), "d": drain, "s": np.zeros(samples), "b": np.zeros(samples)}
-    device = {"x": {"gate": "g", "drain": "d", "source": "s", "body": "b"}}
+    device = {"x": mos("n", "g", "d", "s", "b")}
     peak, pair = device_peaks(nets, device)["x"]
     assert peak == pytest.approx(2.5)
     assert pair == ("gate", "drain")
@@ -242,11 +238,11 @@ def test_device_peak_takes_either_polarity(sign):
 def test_worst_device_and_pair_in_either_order(order):
     samples = 1000
     nets = {"low": np.zeros(samples), "one": np.full(samples, 1.5), "two": np.full(samples, 2.2)}
-    devices = {"small": {"gate": "one", "drain": "low", "source": "low", "body": "low"},
-               "large": {"gate": "low", "drain": "low", "source": "low", "body": "two"}}
+    devices = {"small": mos("n", "one", "low", "low", "low"),
+               "large": mos("n", "low", "low", "low", "two")}
     devices = dict(list(devices.items())[::order])
     peaks = device_peaks(nets, devices)
-    assert peaks["small"] == (pytest.approx(1.5), ("gate", "drain"))
+    assert peaks["small"] == (pytest.approx(1.5), ("gate", "source"))
     assert peaks["large"] == (pytest.approx(2.2), ("gate", "body"))
     device, peak, pair = worst_device(peaks)
     assert (device, pair) == ("large", ("gate", "body"))
@@ -255,9 +251,9 @@ def test_worst_device_and_pair_in_either_order(order):
 
 def test_ground_is_vss_unless_given():
     nets = tank_nets()
-    assert device_peaks(nets)["footer"][0] == pytest.approx(VDD)
+    assert device_peaks(nets, CORE)["footer"][0] == pytest.approx(VDD)
     nets["vss"] = np.full(2001, -0.5)
-    assert device_peaks(nets)["footer"][0] == pytest.approx(VDD + 0.5)
+    assert device_peaks(nets, CORE)["footer"][0] == pytest.approx(VDD + 0.5)
 
 
 @pytest.mark.parametrize("defect", ["missing", "short", "nan", "empty"])
@@ -272,23 +268,118 @@ def test_device_peaks_bad_input_fails(defect):
     else:
         nets = {name: voltage[:0] for name, voltage in nets.items()}
     with pytest.raises(MeasureError):
-        device_peaks(nets)
+        device_peaks(nets, CORE)
+
+
+def test_every_device_needs_its_nets():
+    with pytest.raises(MeasureError, match="en0|on3|sw0p|trim0"):
+        device_peaks(tank_nets(), DEVICES)
 
 
 def test_device_without_terminal_fails():
-    devices = dict(DEVICES, extra={"gate": "on", "drain": "vtop", "source": "vdd"})
+    devices = dict(CORE, extra={"kind": "n", "gate": "on", "drain": "vtop", "source": "vdd"})
     with pytest.raises(MeasureError, match="body"):
         device_peaks(tank_nets(), devices)
 
 
-def test_keying_cli_without_core_net_fails(tmp_path):
-    time, rf_out, data = keying_record()
-    columns = core_columns(time, rf_out, data)
-    del columns["v(xdut.xcore.vbot)"]
-    write_record(tmp_path / "keying.txt", time, {"v(rf_out)": rf_out, "v(data)": data, **columns})
-    result = run_cli("meas.keying", tmp_path)
+@pytest.mark.parametrize("kind, body, drain, source, expected",
+                         [("n", 0.0, -0.3, 1.0, 0.3), ("n", 0.0, 0.4, 1.0, -0.4),
+                          ("p", VDD, 2.1, 0.5, 0.3), ("p", VDD, 1.5, 0.5, -0.3)])
+def test_junction_forward_bias_by_kind(kind, body, drain, source, expected):
+    samples = 50
+    nets = {"g": np.zeros(samples), "d": np.full(samples, drain), "s": np.full(samples, source),
+            "b": np.full(samples, body)}
+    bias, terminal = junction_forward(nets, {"x": mos(kind, "g", "d", "s", "b")})["x"]
+    assert bias == pytest.approx(expected)
+    assert terminal == "drain"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_junction_worst_in_either_order(order):
+    samples = 50
+    nets = {"g": np.zeros(samples), "low": np.full(samples, -0.45), "dip": np.full(samples, -0.2),
+            "zero": np.zeros(samples)}
+    devices = {"deep": mos("n", "g", "zero", "low", "zero"), "shallow": mos("n", "g", "dip", "zero", "zero")}
+    devices = dict(list(devices.items())[::order])
+    device, bias, terminal = worst_device(junction_forward(nets, devices))
+    assert (device, terminal) == ("deep", "source")
+    assert bias == pytest.approx(0.45)
+
+
+def test_junction_without_kind_fails():
+    samples = 10
+    nets = {name: np.zeros(samples) for name in ("g", "d", "s", "b")}
+    with pytest.raises(MeasureError, match="neither"):
+        junction_forward(nets, {"x": {"gate": "g", "drain": "d", "source": "s", "body": "b"}})
+
+
+# stress record
+
+STRESS_LENGTHS = [60e-9] + [20e-9 + index * 2.2222e-9 / 8 for index in range(8)]
+
+
+def stress_record(swing=1.2, stop=None):
+    """A keyed tank whose difference swings by swing while data is high, with all the stress nets."""
+    pulses, start = [], 20e-9
+    for length in STRESS_LENGTHS:
+        pulses.append((start, start + length))
+        start += length + 20e-9
+    time = grid(stop or start + 20e-9)
+    data = data_ramp(time, pulses)
+    amplitude = keyed_amplitude(time, [segment for rise, fall in pulses
+                                       for segment in ((rise, 1.0, 1e-9), (fall, 0.0, 0.5e-9))])
+    wave = amplitude * np.sin(2 * np.pi * CARRIER * time)
+    nets = {column: np.zeros_like(time) for column in STRESS_COLUMNS.values()}
+    nets.update({"v(rf_out)": AMPLITUDE * wave, "v(data)": data, "v(vdd)": np.full_like(time, VDD),
+                 "supply": np.full_like(time, 5e-3) * (data > VDD / 2),
+                 "v(xdut.tank_p)": 0.9 + 0.5 * swing * wave, "v(xdut.tank_n)": 0.9 - 0.5 * swing * wave,
+                 "v(xdut.on)": data, "v(xdut.on_b)": VDD - data, "v(xdut.damp)": VDD - data,
+                 "v(xdut.xcore.vtop)": np.full_like(time, VDD), "v(trim2)": np.full_like(time, VDD)})
+    return time, nets
+
+
+def test_stress_known_answer():
+    time, nets = stress_record(swing=1.2)
+    rf_out, data, supply = nets["v(rf_out)"], nets["v(data)"], nets["supply"]
+    figures_found = measure_stress(time, rf_out, data, {net: nets[column] for net, column in STRESS_COLUMNS.items()},
+                                   supply)
+    assert figures_found["falls"] == 9
+    assert figures_found["v_tank_settled_v"] == pytest.approx(1.2, rel=0.01)
+    assert figures_found["v_tank_first_v"] == pytest.approx(1.2, rel=0.01)
+    assert figures_found["fall_phase_gap_deg"] == pytest.approx(45, abs=8)
+    # 0.3 V into 50 ohms against 1.8 V and 5 mA
+    assert figures_found["eff_on_pct"] == pytest.approx(100 * 0.3 ** 2 / 100 / 9e-3, rel=0.02)
+    assert figures_found["i_on_ma"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_stress_cli(tmp_path):
+    time, nets = stress_record(swing=2.4)
+    write_record(tmp_path / "stress.txt", time, nets)
+    result = run_cli("meas.stress", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    # m1's gate to drain is the tank difference
+    assert printed["v_device_peak_v"] == pytest.approx(2.4, rel=0.01)
+    assert printed["v_core_peak_v"] == printed["v_device_peak_v"]
+    assert printed["v_tank_settled_v"] == pytest.approx(2.4, rel=0.01)
+    assert printed["falls"] == 9
+    assert "largest device voltage: m1, gate to drain" in result.stderr
+
+
+def test_stress_cli_without_trim_net_fails(tmp_path):
+    time, nets = stress_record()
+    del nets["v(xdut.xcore.sw1n)"]
+    write_record(tmp_path / "stress.txt", time, nets)
+    result = run_cli("meas.stress", tmp_path)
     assert result.returncode == 2 and result.stdout == ""
-    assert "keying.txt" in result.stderr and "v(xdut.xcore.vbot)" in result.stderr
+    assert "v(xdut.xcore.sw1n)" in result.stderr
+
+
+def test_stress_with_a_missing_pulse_fails(tmp_path):
+    time, nets = stress_record(stop=300e-9)
+    write_record(tmp_path / "stress.txt", time, nets)
+    result = run_cli("meas.stress", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
 
 
 # slicer and stream
