@@ -14,7 +14,8 @@ tran 20p 125n
 linearize v(rf_out) v(tap) v(tap_en) i(vdd) v(xdut.xtap.gate) v(xdut.xtap.square) v(xdut.xtap.head)
 wrdata tap_off.txt v(rf_out) v(tap) v(tap_en) i(vdd) v(xdut.xtap.gate) v(xdut.xtap.square) v(xdut.xtap.head)
 
-* tap_en follows data from the off state, as force_on drives both in the trim search
+* tap_en and data rise together from the off state; the trim search raises tap_en four
+* reference clocks (125 ns) ahead of data, an order that this bench does not run
 let enable = @vdata[pwl]
 alter @vtap_en[pwl] = enable
 tran 20p 125n

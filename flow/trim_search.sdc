@@ -25,7 +25,7 @@ set_load 0.02 $outputs
 # rst_n is timed like a strap. a release that misses a clk_ref edge at some flops is also
 # harmless, because bypass_sync resets to ones and holds the search idle for two edges.
 # tx_data is not launched by clk_ref but is budgeted the same way, because its only path is
-# the OR gate into data and the keying rows judge the edges from the data pin onward.
+# the multiplexer into data and the keying rows judge the edges from the data pin onward.
 set_input_delay -clock clk_ref -max 6.25 $inputs
 set_input_delay -clock clk_ref -min 0 $inputs
 set_output_delay -clock clk_ref -max 6.25 $outputs

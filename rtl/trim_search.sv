@@ -3,6 +3,7 @@ module trim_search #(
   parameter int WINDOW = 8192,
   parameter int TARGET = 1800,
   parameter int SETTLE = 64,
+  parameter int GAP = 2,
   parameter int COUNT_BITS = 12
 ) (
   input  logic       clk_ref,
@@ -52,18 +53,24 @@ module trim_search #(
   assign carrier_edge = carrier_sync[1] & ~carrier_sync[2];
 
   // search
-  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, DECIDING} state_t;
+  typedef enum logic [1:0] {IDLE, QUIET, SETTLING, COUNTING} state_t;
 
   state_t                  state;
   logic                    finished;
   logic                    force_on;
+  logic                    keyed;
+  logic                    trying;
+  logic                    concluded;
   logic                    nearer;
+  logic                    kept;
   logic [2:0]              code;
   logic [2:0]              best_code;
   logic [COUNT_BITS-1:0]   count;
   logic [COUNT_BITS-1:0]   best_error;
   logic [COUNT_BITS-1:0]   error;
   logic [$clog2(WINDOW):0] timer;
+
+  assign kept = best_error <= COUNT_BITS'(LIMIT);
 
   assign error = (count > COUNT_BITS'(TARGET)) ? count - COUNT_BITS'(TARGET)
                                                : COUNT_BITS'(TARGET) - count;
@@ -76,6 +83,9 @@ module trim_search #(
       state <= IDLE;
       finished <= 1'b0;
       force_on <= 1'b0;
+      keyed <= 1'b0;
+      trying <= 1'b0;
+      concluded <= 1'b0;
       fail <= 1'b0;
       code <= '0;
       best_code <= '0;
@@ -86,17 +96,53 @@ module trim_search #(
       state <= IDLE;
       finished <= 1'b0;
       force_on <= 1'b0;
+      keyed <= 1'b0;
+      trying <= 1'b0;
+      concluded <= 1'b0;
       fail <= 1'b0;
     end else begin
       case (state)
         IDLE:
           if (!finished) begin
-            state <= SETTLING;
+            state <= QUIET;
             force_on <= 1'b1;
             code <= '0;
             best_error <= COUNT_BITS'(LIMIT + 1);
             timer <= '0;
           end
+
+        // the carrier is stopped for GAP clocks on each side of every change of the trim pins,
+        // because a switch node opened under a running carrier is pumped below ground and
+        // overstresses its bias device
+        QUIET: begin
+          timer <= timer + 1'b1;
+
+          // decide on the code just counted
+          if (timer == 0 && trying && nearer) begin
+            best_error <= error;
+            best_code <= code;
+          end
+
+          // next code, or the result
+          if (timer == GAP - 1) begin
+            if (!trying) trying <= 1'b1;
+            else if (code == 3'd7) concluded <= 1'b1;
+            else code <= code + 1'b1;
+          end
+
+          if (timer == 2 * GAP - 1) begin
+            timer <= '0;
+            if (concluded) begin
+              state <= IDLE;
+              finished <= 1'b1;
+              force_on <= 1'b0;
+              fail <= !kept;
+            end else begin
+              state <= SETTLING;
+              keyed <= 1'b1;
+            end
+          end
+        end
 
         SETTLING: begin
           count <= '0;
@@ -110,23 +156,10 @@ module trim_search #(
         COUNTING: begin
           if (carrier_edge && count != '1) count <= count + 1'b1;
           timer <= timer + 1'b1;
-          if (timer == WINDOW - 1) state <= DECIDING;
-        end
-
-        DECIDING: begin
-          if (nearer) begin
-            best_error <= error;
-            best_code <= code;
-          end
-          timer <= '0;
-          if (code == 3'd7) begin
-            state <= IDLE;
-            finished <= 1'b1;
-            force_on <= 1'b0;
-            fail <= !nearer && best_error > COUNT_BITS'(LIMIT);
-          end else begin
-            state <= SETTLING;
-            code <= code + 1'b1;
+          if (timer == WINDOW - 1) begin
+            state <= QUIET;
+            keyed <= 1'b0;
+            timer <= '0;
           end
         end
       endcase
@@ -134,8 +167,8 @@ module trim_search #(
 
   // pins
   assign done = finished;
-  assign trim = (finished && !fail) ? best_code : (state == IDLE) ? trim_pin : code;
+  assign trim = concluded ? (kept ? best_code : trim_pin) : trying ? code : trim_pin;
   assign tap_en = force_on;
-  assign data = tx_data | force_on;
+  assign data = force_on ? keyed : tx_data;
 
 endmodule

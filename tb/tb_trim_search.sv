@@ -49,6 +49,14 @@ module tb_trim_search;
 
   always @(posedge carrier) carrier_edges++;
 
+  // a code changed under a running carrier overstresses the newly opened switch, so during a
+  // search the code may change only after data has been low for a reference period, and data
+  // must stay low for another period after it
+  string   watched = "";
+  bit      moved_since_rise = 1'b0;
+  realtime data_fell = 0.0;
+  realtime trim_moved = 0.0;
+
   trim_search dut (.*);
 
   tx_model #(.STEP_S(1e-9)) model (
@@ -67,6 +75,24 @@ module tb_trim_search;
       $display("fail: %s", what);
     end
   endtask
+
+  always @(data)
+    if (data === 1'b0) data_fell = $realtime;
+    else if (moved_since_rise) begin
+      moved_since_rise = 1'b0;
+      check($realtime - trim_moved >= period_ps,
+            $sformatf("%s: data %b %0.3f ns after trim moved to %03b", watched, data,
+                      ($realtime - trim_moved) / 1000.0, trim));
+    end
+
+  always @(trim)
+    if (watched != "") begin
+      check(data === 1'b0 && $realtime - data_fell >= period_ps,
+            $sformatf("%s: trim moved to %03b with data %b, %0.3f ns after data fell", watched,
+                      trim, data, ($realtime - data_fell) / 1000.0));
+      trim_moved = $realtime;
+      moved_since_rise = 1'b1;
+    end
 
   function automatic bit known(input logic [2:0] value);
     return ^value !== 1'bx;
@@ -171,14 +197,19 @@ module tb_trim_search;
     bit  dropped = 1'b0;
     bit  early_done = 1'b0;
     bit  early_fail = 1'b0;
-    bit  data_low = 1'b0;
+    bit  data_unknown = 1'b0;
     bit  data_wrong = 1'b0;
+    int  keyings = 0;
+    int  high_clocks = 0;
+    bit  previous_high = 1'b0;
+    logic [2:0] keyed_code;
     bit  moved = 1'b0;
     logic [2:0] kept;
     logic kept_fail;
 
     acceptable_codes(exact, codes, may_fail);
 
+    watched = name;
     while (done !== 1'b1 && clocks < SEARCH_CLOCKS + 256) begin
       @(negedge clk_ref);
       clocks++;
@@ -186,16 +217,34 @@ module tb_trim_search;
       if (start_clock >= 0 && tap_en !== 1'b1 && done !== 1'b1) dropped = 1'b1;
       if (done !== 1'b0 && done !== 1'b1) early_done = 1'b1;
       if (done !== 1'b1 && fail !== 1'b0) early_fail = 1'b1;
-      if (tap_en === 1'b1 && data !== 1'b1) data_low = 1'b1;
       if (tap_en === 1'b0 && data !== tx_data) data_wrong = 1'b1;
+
+      // every code is keyed once, for its settling time and window at least
+      if (tap_en === 1'b1 && data !== 1'b0 && data !== 1'b1) data_unknown = 1'b1;
+      if (tap_en === 1'b1 && data === 1'b1) begin
+        if (!previous_high) begin
+          keyings++;
+          keyed_code = trim;
+        end
+        high_clocks++;
+      end else begin
+        if (previous_high)
+          check(high_clocks >= SETTLE + WINDOW,
+                $sformatf("%s: data high for only %0d reference clocks at code %03b", name,
+                          high_clocks, keyed_code));
+        high_clocks = 0;
+      end
+      previous_high = tap_en === 1'b1 && data === 1'b1;
     end
+    watched = "";
 
     check(start_clock >= 0 && start_clock <= 8,
           $sformatf("%s: tap_en rose after %0d reference clocks", name, start_clock));
     check(!dropped, {name, ": tap_en fell before done"});
     check(!early_done, {name, ": done unknown during the search"});
     check(!early_fail, {name, ": fail not low during the search"});
-    check(!data_low, {name, ": data not high during the search"});
+    check(!data_unknown, {name, ": data unknown during the search"});
+    check(keyings == 8, $sformatf("%s: data rose %0d times during the search", name, keyings));
     check(!data_wrong, {name, ": data not following tx_data with tap_en low"});
     check(done === 1'b1, $sformatf("%s: no done after %0d reference clocks", name, clocks));
     if (done === 1'b1) begin
