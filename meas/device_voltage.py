@@ -2,8 +2,7 @@ import numpy as np
 
 from .wave import MeasureError
 
-# the pairs that the 1.98 V rating of a 1.8 V device binds; drain and source to body are
-# junctions, judged for forward bias instead
+# pairs held to the 1.98 V rating. Drain and source to body are junctions, read for forward bias.
 PAIRS = (("gate", "source"), ("gate", "drain"), ("gate", "body"), ("drain", "source"))
 TERMINALS = ("gate", "drain", "source", "body")
 GROUND = "vss"
@@ -22,7 +21,7 @@ CORE = {
     "footer": mos("n", "on", "vbot", "vss", "vss"),
 }
 
-# trim bank: each bit's inverter, switches and bias devices
+# trim bank, each bit's inverter, switches and bias devices
 TRIM = {}
 for bit in range(3):
     TRIM[f"inv{bit}n"] = mos("n", f"trim{bit}", f"en{bit}", "vss", "vss")

@@ -10,7 +10,7 @@ from .wave import MeasureError, read_wrdata
 
 LOAD_OHMS = 50.0
 PULSES = 9
-# the turn-off transient is read up to the decay limit of the specification
+# turn-off read over the longest decay allowed
 FALL_WINDOW = 6e-9
 MINIMUM_AMPLITUDE = 0.01
 
