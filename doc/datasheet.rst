@@ -17,7 +17,7 @@ sets the trim pins to the code nearest 450 MHz.
 The core (switches, pair, damping switch, kick capacitors and trim bank) is drawn and
 extracted with capacitance only. The driver, the match, the tap and the two coils are
 schematics. Unless a figure says otherwise, it comes from ``signoff run`` on
-signoff/ook_tx.toml and signoff/tx_core.toml at commit 555d33c with the extracted core, and is
+signoff/ook_tx.toml and signoff/tx_core.toml at commit 1c4cb63 with the extracted core, and is
 a transistor figure. signoff labels the macro's rows "on the schematic" because the driver and
 the match have no layout. Figures of the real-number model are marked as such.
 
@@ -154,12 +154,24 @@ worst of the four edges.
      - 1.65
      - 1.22
      - at most 1.8
-   * - peak voltage on a core device (V)
-     - 2.44
+   * - settled tank difference, peak (V)
+     - 2.08
+     - 1.58
+     - 1.52
+     - 2.76
+     -
+   * - largest device voltage (V)
+     - 2.53
      - 2.01
-     - 1.84
-     - 3.16
-     - 1.98 (stretch)
+     - 2.06
+     - 3.19
+     - at most 1.98 (missed, listed)
+   * - current and efficiency while on (mA, %)
+     - 5.61, 34.1
+     - 3.76, 37.3
+     - 3.24, 43.5
+     - 8.42, 26.2
+     -
    * - tap start-up (ns)
      - 2.57
      - 2.87
@@ -196,15 +208,121 @@ the tap and 457.0 MHz with it).
 
 The plots are drawn by doc/plots.py from the run folders of the same signoff run.
 
+Device voltage
+--------------
+
+The 1.8 V devices are rated for 1.98 V between any two terminals. The stress bench
+(benches/stress.sp, meas/stress.py) reads gate to source, gate to drain, gate to body and drain
+to source of every core device (M1, M2, header, footer, damping switch, and each trim bit's
+switches, bias devices and inverter) and of the driver's output stages (the last stage of the
+on, on_b and damp chains). Its record holds a 60 ns one after a long zero and eight ones after
+one zero bit each, each an eighth of a carrier period longer than the last, so the nine falling
+edges leave at most 48 degrees of carrier phase between them (own row stress_phases, at most
+60). Drain and source to body are junctions and are read for forward bias instead. The same
+record gives the current and the efficiency while a long one is settled (power into 50 ohm
+over supply power).
+
+The rating is missed at every corner and supply end. The tank difference settles at 1.52 V
+at ss_cold and at 2.76 V at ff_hot, rises beyond that on the first edge after a long zero, and
+rises by about another 0.4 V at the worst falling edge, where the coil current charges the
+tank until the damping switch closes. The circuit stays as it is, and device_voltage,
+device_voltage_supply_ends and device_voltage_ff_cold stay listed in signoff/pending. The
+causes and seven attempts are in doc/failures.rst (Device voltage beyond the rating).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled, first rise, after one zero, worst fall (V)
+     - Largest device voltage (V)
+     - Device and pair
+     - Junction forward bias (V)
+     - Current, efficiency while on (mA, %)
+   * - tt, 1.80 V
+     - 2.08, 2.30, 2.19, 2.53
+     - 2.53
+     - M1, gate to drain
+     - 0.36 (damping switch drain)
+     - 5.61, 34.1
+   * - tt, 1.62 V
+     - 1.64, 1.80, 1.64, 1.94
+     - 2.06
+     - M1, drain to source
+     - 0.25 (M1 source)
+     - 3.85, 40.0
+   * - tt, 1.98 V
+     - 2.60, 2.85, 2.74, 3.06
+     - 3.06
+     - M1, gate to drain
+     - 0.49 (damping switch drain)
+     - 7.25, 31.3
+   * - ss_hot, 1.62 V
+     - 1.58, 1.67, 1.58, 1.99
+     - 2.01
+     - M1, drain to source
+     - 0.28 (bit 2 switch drain)
+     - 3.76, 37.3
+   * - ss_cold, 1.62 V
+     - 1.52, 1.52, 1.52, 1.92
+     - 2.06
+     - M1, drain to source
+     - 0.25 (M1 source)
+     - 3.24, 43.5
+   * - ss_cold, 1.98 V
+     - 2.39, 2.50, 2.51, 2.87
+     - 2.87
+     - M1, gate to drain
+     - 0.50 (damping switch drain)
+     - 6.08, 36.0
+   * - ff_hot, 1.98 V
+     - 2.76, 3.03, 2.91, 3.19
+     - 3.19
+     - M1, gate to drain
+     - 0.46 (bit 2 switch drain)
+     - 8.42, 26.2
+   * - ff_hot, 1.62 V
+     - 1.80, 1.98, 1.87, 2.16
+     - 2.21
+     - M2, drain to source
+     - 0.25 (M2 source)
+     - 4.55, 33.9
+   * - ff, 1.98 V, 0 C
+     - 3.08, 3.41, 3.25, 3.43
+     - 3.43
+     - M1, gate to drain
+     - 0.62 (damping switch drain)
+     - 9.00, 28.7
+
+M1's gate to drain is the tank difference itself, and so is M2's and the damping switch's drain
+to source. At 1.62 V the largest figure comes from M1's or M2's drain to source at a falling
+edge, where vtop or vbot is pushed past its rail (M1's source forward biased by 0.25 V). The
+driver's output stages reach 1.93 V at tt and 2.12 V at ff_hot, because the kick units couple
+the tank onto on and on_b, which ring about 0.1 V beyond the rails.
+
+.. image:: stress.png
+
+The plot shows the asymmetry: the half cycle in which the pair conducts clips near the supply,
+and the free half swings beyond it.
+
+The trim search no longer changes the code under a running carrier (see Trim search), so a
+newly opened switch node is not pumped below ground with its bias device's gate at vdd. The
+trim bank's devices are read in the stress record at a fixed code.
+
+The carrier at code 100 falls with the supply by 95.9 MHz/V at tt (473.3 MHz at 1.62 V,
+438.8 MHz at 1.98 V) and by 69.2 MHz/V at ss_cold (455.3 and 430.4 MHz), from the channel bench
+(make crossings at commit 8529b1e for both ends at tt and 1.98 V at ss_cold, the signoff run for
+ss_cold itself). The pair drives the tank into clamping, so the carrier follows the drive, which
+rises with the supply (doc/failures.rst, Carrier spread set by the pair's drive).
+
 Crossings
 ---------
 
-Outside CI, ``make crossings`` runs keying and channel at the crossings that the supply,
+Outside CI, ``make crossings`` runs keying, stress and channel at the crossings that the supply,
 temperature and passive ranges allow, and idle at the hot ones (benches/crossings.toml). The
-figures below come from that target at commit 555d33c with the extracted core. The supply
+figures below come from that target at commit 8529b1e with the extracted core. The supply
 crossings that a row can reach are also rows in signoff/ook_tx.toml (key_fast_supply_ends,
-key_clean_supply_ends, channel_supply_ends, trim_step_supply_ends and the ff_cold rows), so CI
-holds them.
+key_clean_supply_ends, channel_supply_ends, trim_step_supply_ends, device_voltage_supply_ends
+and the ff_cold rows), so CI holds them.
 
 .. list-table::
    :header-rows: 1
@@ -215,74 +333,94 @@ holds them.
      - Decay (ns)
      - Best-code error (%)
      - Largest step (%)
+     - Largest device voltage (V)
    * - ss, 1.62 V, 0 C, MIM low
      - 000 (483.1)
      - 4.24
      - 4.30
      - 7.35 (missed)
      - 1.53
+     - 2.06 (missed)
    * - ss, 1.62 V, 85 C, MIM low
      - 000 (476.8)
      - 3.14
      - 4.24
      - 5.95 (missed)
      - 1.48
+     - 2.04 (missed)
    * - ff, 1.98 V, 85 C, MIM high
      - 111 (423.9)
      - 1.89
      - 4.39
      - 5.79 (missed)
      - 1.33
+     - 3.01 (missed)
+   * - ff, 1.98 V, 0 C, MIM high
+     - 111 (414.0)
+     - 1.87
+     - 4.26
+     - 7.99 (missed)
+     - 1.30
+     - 3.28 (missed)
    * - ff, 1.62 V, 85 C, MIM low
      - 000 (462.1)
      - 1.93
      - 4.70
      - 2.69 (missed)
      - 1.38
+     - 2.21 (missed)
    * - ff, 1.62 V, 85 C, MIM high
      - 110 (450.5)
      - 1.95
      - 4.79
      - 0.12
      - 1.50
+     - 2.24 (missed)
    * - ff, 1.62 V, 0 C, MIM low
      - 000 (464.0)
      - 1.91
      - 5.29
      - 3.12 (missed)
      - 1.39
+     - 2.22 (missed)
    * - ff, 1.98 V, 0 C, MIM low
      - 111 (450.9)
      - 1.75
      - 4.00
      - 0.21
      - 1.20
+     - 3.43 (missed)
    * - ss, 1.98 V, 0 C, MIM high
      - 111 (448.9)
      - 1.84
      - 4.34
      - 0.24
      - 1.45
+     - 2.87 (missed)
    * - tt, 1.62 V
      - 000 (447.8)
      - 3.11
      - 4.45
      - 0.49
      - 1.52
+     - 2.06 (missed)
    * - tt, 1.98 V
      - 110 (450.1)
      - 1.81
      - 4.15
      - 0.03
      - 1.33
+     - 3.06 (missed)
 
 Idle current at the hot crossings is at most 0.34 uA. Start-up and decay hold at every
-crossing. The channel misses where the MIM corner is opposite to the transistor corner, and at
-ff with 1.62 V and MIM low. The three bits span 11.4% at ss_cold, so with the 1% window one code
-may spread by at most 1.136 over every condition. The MIM corners alone move code 100 by 1.122
-(455.3 to 510.8 MHz at ss, 1.62 V, 0 C), and the supply, process and temperature move it from
-430.4 MHz (ss, 1.98 V, 0 C) to 488.3 MHz (ff, 1.62 V, 0 C), a ratio of 1.135. These misses are
-listed in signoff/pending.
+crossing, and the device voltage misses at every one, as at the corners. The largest drain or
+source junction forward bias over the crossings is 0.62 V (ff, 1.98 V, 0 C, MIM low). The
+channel misses where the MIM corner is opposite to the transistor corner, and at ff with 1.62 V
+and MIM low. The three bits span 11.4% at ss_cold, so with the 1% window one code may spread by
+at most 1.136 over every condition. The MIM corners alone move code 100 by 1.122 (455.3 to
+510.8 MHz at ss, 1.62 V, 0 C) and by 1.093 at ff, 1.98 V, 0 C (398.7 to 435.6 MHz), and the
+supply, process and temperature move it from 430.4 MHz (ss, 1.98 V, 0 C) to 488.3 MHz (ff,
+1.62 V, 0 C), a ratio of 1.135. These misses are listed in signoff/pending.
 
 Drawn core
 ----------
@@ -528,7 +666,8 @@ output is held low and the tap draws leakage only.
      - from the macro's tap output
    * - data
      - output
-     - to the macro's data pin: tx_data, or 1 during the search
+     - to the macro's data pin: tx_data, or during the search 1 while a code is counted and 0
+       around each code change
    * - tap_en
      - output
      - to the macro's tap_en pin: 1 during the search
@@ -547,18 +686,28 @@ the clk_ref domain by two flops. At each code the search waits 64 reference cloc
 the prescaled rising edges over a window of 8192 reference clocks (256 us). A carrier at
 exactly 450 MHz gives 1800 counts, so one count is 0.056%. A strictly nearer count replaces the
 best one, so the lower code keeps a tie, and a count more than 225 from the target (a dead tap
-or a carrier far outside the trim range) is never kept. The search takes 8 x 8257 reference
-clocks (2.06 ms), then asserts done with trim at the chosen code, or with trim at trim_pin and
-fail asserted if no code was kept. In reset, data follows tx_data, tap_en is low and trim
+or a carrier far outside the trim range) is never kept.
+
+The search stops the carrier across every change of the trim pins: from trim_pin to code 000 at
+the start, from each code to the next, and to the result at the end. data is held low for two
+reference clocks before each change and two after it, and tx_data is ignored until done is
+asserted, so no trim switch opens or closes under a running carrier. Each code is then keyed
+afresh for its settling time and count window. tap_en rises four reference clocks before data
+first does and stays high for the whole search. The search takes 66084 reference clocks
+(2.07 ms), then asserts done with trim at the chosen code, or with trim at trim_pin and fail
+asserted if no code was kept. In reset, data follows tx_data, tap_en is low and trim
 follows trim_pin at once. bypass passes through a synchroniser, so the search stops within three
-reference clocks of its rise.
+reference clocks of its rise. A reset or a bypass during the search hands data to tx_data and
+trim to trim_pin on the same clock, so a carrier keyed by tx_data at that moment runs across the
+change.
 
 Calibration takes milliseconds, far too long for ngspice, so it runs on the model. Every
 ngspice bench runs in the state that reset and bypass give, with tap_en low and the trim pins
 from static sources, and the tap bench runs the tap from the off state with the data edge.
 The testbench tb/tb_trim_search.sv checks the search around the model's f(code) (codes within,
 at and beyond both ends of the range, an exact tie, dead codes, a dead tap, bypass during a
-search and a new search after it), and tb/tb_reset.sv checks that no output is unknown during
+search and a new search after it), and that every code change falls at least one reference
+period after data has fallen and one before it rises again, and tb/tb_reset.sv checks that no output is unknown during
 or after reset in Icarus. flow/run.sh takes the logic through the PDK's stock OpenROAD flow for
 sky130hd, at the slow and fast Liberty corners with a 5% derate.
 
@@ -578,17 +727,16 @@ sky130hd, at the slow and fast Liberty corners with a 5% derate.
      - 0
      - 0
    * - worst slack, slow corner (ss, 100 C, 1.60 V)
-     - 0.606 ns
+     - 0.587 ns
      - at least 0
    * - worst slack, fast corner (ff, -40 C, 1.95 V)
-     - 0.183 ns
+     - 0.151 ns
      - at least 0
 
 The carrier clock is 1.667 ns (600 MHz), above the highest code at every corner, and times the
 prescaler's first stage. The later stages are clocked by flop outputs and are not timed,
 because each is the same flop at half the rate or less of the stage before it. tx_data reaches
-data through the OR gate and the flow's port buffers in 1.58 ns at the slow corner, which no
-row bounds. The digital side's own timing of tx_data into data sets the bit widths at the
+data through a multiplexer and the flow's port buffers, a path that no row bounds. The digital side's own timing of tx_data into data sets the bit widths at the
 macro pin and is outside this macro.
 
 Blocks
@@ -660,6 +808,11 @@ current in a near short and slowed the decay.
 Match. The published match transforms about 726 ohm. Here it presents 115 to 125 ohm at tank_p,
 so that its own ring-down stays under 1 ns, and a balance MIM on tank_n evens the tank nodes.
 
+Device rating. The published design runs its stack from 1.5 V. At SKY130's 1.62 to 1.98 V the
+self-biased stack's current follows the supply and the thresholds, and the half cycle in which
+neither device conducts swings beyond the supply, so the devices carry more than their rating
+(see Device voltage and Limitations).
+
 Trim. A 3-bit bank was added, because the MIM corners, the supply and the pair's drive move the
 carrier by several percent and the carrier must stay within 1% of 450 MHz. A cycle-count search
 sets it at power-up from a squarer on the tank.
@@ -667,10 +820,12 @@ sets it at power-up from a squarer on the tank.
 Limitations
 -----------
 
-The tank swings beyond the rating of the 1.8 V devices at the fast corners. The largest voltage
-between two terminals of a core device is 2.44 V at tt (M2 drain to body) and 3.16 V at ff_hot
-(M1 gate to drain), against 1.98 V. The stretch row device_voltage prints it at every corner.
-The tank nodes also differ by 29% in amplitude at ff_hot. The channel misses at the crossings
+The tank swings beyond the rating of the 1.8 V devices at every corner and supply end, from
+2.01 V at ss_hot to 3.19 V at ff_hot and 3.43 V at ff, 1.98 V, 0 C (see Device voltage). The
+device_voltage rows gate in signoff/ook_tx.toml and are listed in signoff/pending, so the macro
+is not fit for a release until the stack current is set by a reference and the turn-off no
+longer dumps the coil current into the tank. The tank nodes also differ by 29% in amplitude at
+ff_hot. The channel misses at the crossings
 listed above.
 
 The model starts every burst from one of two fitted states, from idle or one zero bit after a

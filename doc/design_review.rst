@@ -9,7 +9,7 @@ at commit e3608bd (the circuits are the same at both), all on the schematic with
 loads. The first cut was then reviewed (findings 11 to 17), the start-up fix changed the
 architecture and had a review of its own (findings 18 to 24), and the core was drawn. The
 real-number model, the trim search and the carrier tap had a review of their own (findings 25
-to 34). The later tables name the runs that close their findings, most of them on the
+to 34), and so did the reading of the device voltages (findings 35 to 40). The later tables name the runs that close their findings, most of them on the
 extracted core.
 
 .. list-table::
@@ -397,12 +397,102 @@ by each kick matches the transistors within 1 to 10 degrees, the target of 1800 
 synchroniser's sampling at 520 MHz, count saturation (4095 counts is about 1 GHz), ties and
 bypass, and the tap's load on the carrier (0.044% at tt).
 
+Review of the device-voltage proposal
+-------------------------------------
+
+Before the device-voltage rows were built, one reviewer who had no part in the design got only
+the specification, this document and a proposal: keep the circuit, read every rated pair of the
+core and the driver's output stages through a stress record with nine falling-edge phases, list
+the rows as out of reach with attempts 1 to 4 of doc/failures.rst (Device voltage beyond the
+rating), stop the carrier across the trim search's code changes, and, as a later change, set
+M2's current from a replica through an AC-coupled gate. The reviewer built an approximate core
+from the proposal's sizes in ngspice with the PDK's models (2.71 V settled at ff_hot against
+2.76 V on the extracted core, start-up 6.2 ns at ss_cold against 4.43 ns), so the figures of
+the first four rows come from that bench and show direction and size, not sign-off values. In
+the last column, "signoff run" is ``signoff run`` on signoff/ook_tx.toml at commit 1c4cb63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 35
+     - The AC-coupled M2 with a 2 mA replica bias and the idle tank held at its on level
+       still settles at 2.25 V at ff_hot and 1.98 V, with tank_n at 2.61 V against ground,
+       and slows start-up at tt from about 1.5 to 4.3 ns.
+     - major
+     - Not adopted as a device-voltage fix. The failure note now states what a fix needs: a
+       stack current set by a reference and switched with the data, within the idle budget,
+       and a turn-off that does not dump the coil current into the tank.
+     - device_voltage rows on the stress bench, for any later candidate
+     - reviewer's bench; no candidate built
+   * - 36
+     - A tank held at 1.24 V while idle leaks 0.74 uA at ff_hot through the header and M1
+       (1.24 uA at a 1.0 V hold), so about 0.9 uA, not 1.6 uA, is left for a reference.
+     - major
+     - No hold was built. The budget for a later change is 0.9 uA, and a 0.42/2.7 um replica
+       at 1 uA gave 1.72 to 2.08 mA in M2 from ss_cold to ff_hot in the reviewer's bench.
+     - idle_current at ff_hot
+     - 0.34 uA at ff_hot, unchanged (signoff run)
+   * - 37
+     - The idle tank floats up to the supply (1.98 V at ff_hot), so the first edge adds a
+       common-mode step. Holding it at its on level brought the first-rise tank_n at ff_hot
+       from 3.36 to 2.72 V in the reviewer's bench.
+     - major
+     - Not built in this circuit: it would leave the settled swing (2.76 V at ff_hot) above
+       the rating and costs 0.74 to 2.76 uA of idle current. Kept as part of the later change.
+     - stress v_tank_first_v and device_voltage
+     - first rise 3.03 V, settled 2.76 V at ff_hot (signoff run)
+   * - 38
+     - At 1.62 V the device peaks (2.06 V at tt and ss_cold, 2.21 V at ff_hot) exceed the
+       rating with the settled difference at 1.52 to 1.80 V, so single-ended excursions
+       (tank_n above tank_p's swing, vtop and vbot pushed past the rails at turn-off) carry
+       them, and equal node loading was not tried.
+     - major
+     - Tried as attempt 7 (120 ohm through 20 pF on tank_n): 2.59 V at ff_hot, and ss_cold
+       left the channel and did not start within 60 ns. The stress bench prints the worst
+       device and pair of every run, and the datasheet lists them by corner.
+     - stress bench, device_voltage
+     - M1 drain to source 2.06 V at ss_cold, at a falling edge (signoff run)
+   * - 39
+     - The largest junction forward bias (0.62 V at ff, 1.98 V, 0 C) is printed and not gated.
+     - minor
+     - The specification sets no junction limit, so it is an own stretch row,
+       junction_forward, recorded in the datasheet at every corner. Its cause is the same
+       swing and turn-off as device_voltage.
+     - junction_forward
+     - 0.25 to 0.62 V (signoff run, make crossings)
+   * - 40
+     - The driver's output stages have no margin at the 1.98 V end, since the kick units
+       couple the tank onto on and on_b, which ring past the rails (2.12 V at ff_hot).
+     - minor
+     - None in this circuit. The rating is the PDK's and holds at every supply, and the ripple
+       scales with the tank swing, so it is listed with device_voltage.
+     - stress v_driver_peak_v
+     - 2.12 V at ff_hot (signoff run)
+
+Checked and found sound by that review: the nine falling edges leave at most 48 degrees of
+carrier phase between them, which misses a smooth peak by about 0.03 V; the growth rate of
+0.57 per ns matches (6.3 - 2.4) mS over twice the 3.44 pF that 36.4 nH needs at 450 MHz; and
+a code change after two dropped reference clocks restarts the carrier as a rise after one zero
+bit, not as a first rise. The reviewer found the claim that the limit is out of reach within the
+technique not shown, because the first-rise step, the single-ended excess and a corner-tracking
+limit from real devices had not been tried. Attempts 5 to 7 of the failure note (a mirrored
+header with a precharged bypass, an earlier damp, equal node loading) were run after the review.
+
 Open
 ----
 
-The tank swings beyond the rating of the 1.8 V devices at the fast corners (finding 13). A
-swing limit that keeps the kick and needs no tail current, such as a drive that tracks the
-corner, is a change to the architecture and would need the same review before it is built.
+The tank swings beyond the rating of the 1.8 V devices at every corner and supply end
+(findings 13 and 35 to 40, doc/failures.rst). The device_voltage rows gate in
+signoff/ook_tx.toml and stay listed in signoff/pending with their figures. A stack current
+set by a reference and a quieter turn-off are a change to the architecture and would need the
+same review before they are built.
 
 Block benches
 -------------

@@ -253,3 +253,80 @@ Logic figures printed twice
 The logic runner echoed the testbench's failure lines by matching lines that start with fail,
 which also matched its own ``failures = N`` line, so that figure reached signoff twice. It now
 matches only ``fail:`` lines.
+
+Device voltage beyond the rating
+--------------------------------
+The stress bench reads gate to source, drain and body and drain to source of every core device
+and driver output stage over nine falling-edge phases. At commit 140a106, on the extracted core,
+every corner and supply end misses the 1.98 V rating: 3.19 V at ff_hot (M1, gate to drain),
+3.43 V at ff with 1.98 V and 0 C, 2.53 V at tt, and 2.06 V at ss_cold (M1, drain to source, at a
+falling edge), with drain junctions forward biased by up to 0.62 V.
+
+Two causes set these figures. The stack is two diode-connected devices in series through the
+coil, so its current follows (vdd - Vtp - Vtn)^2, and the current while on runs from 3.2 mA at
+ss_cold to 8.4 mA at ff_hot. The pair also conducts only while tank_p is high, and clips there
+to about vtop - vbot. In the other half both devices are off, and because the coil holds the
+average difference at zero, that half swings beyond the supply (tank_n reaches 3.06 V at
+ff_hot). At turn-off the coil current charges the tank until damp closes, which adds about
+0.4 V at every corner, so even ss_cold at 1.62 V settles at 1.52 V and reaches 1.92 V at its
+worst falling edge. To hold the rating, every corner would have to settle at or below the
+ss_cold figure and lose most of the turn-off overshoot as well.
+
+Seven attempts were run with ``signoff sim`` on the keying or stress bench with the schematic
+core, each at the trimmed code of its corner. Attempts 1 to 4 used a copy of commit e78cd2d,
+5 to 7 a copy of commit 140a106, with the change applied and not committed.
+
+1. A clamp across the tank (two diode-connected 40 um nfets in series each way): the settled
+   difference at ff_hot fell from 2.76 to 2.32 V, but tank_n still reached 2.67 V, because the
+   common mode rises in the free half. The knee follows Vt and sits about 0.6 V higher at
+   ss_cold, where 1.98 V still gave 2.21 V settled.
+2. Series limits. Header and footer cut to 150 um gave 2.01 V settled at ff_hot but a start-up
+   of 17.7 ns at ss_cold. An ideal 100 ohm in series with the header, with 10 pF to vss, gave
+   1.64 V settled, 2.31 V on the first rise and 21.3 ns at ss_cold. The self-biased stack has
+   about 0.1 V of overdrive at ss_cold, so any series drop starves its start-up.
+3. The damping switch held at 0.3 V and 0.6 V while on: 3.06 and 2.99 V at ff_hot, too little
+   loss.
+4. M2's gate AC-coupled from tank_p and biased from an ideal 20 uA replica (2 mA in M2): ss_cold
+   started in 3.47 ns, but at tt and ff the idle-to-on step of the tank's level (1.78 to about
+   1.4 V) pushed M2's gate below threshold through the coupling capacitor, and no carrier
+   started within 40 ns.
+5. The header as a 4 mA mirror of an ideal reference, with vtop bypassed by 10 pF and precharged
+   while idle: the settled difference ran from 1.00 V (ss_cold) to 1.38 V (ff_hot), but the
+   bypass charge gave 2.54 V on the first rise at ff_hot, the carrier rose 8% (486 MHz at code
+   000 at tt), and after one zero bit ss_cold took 21 ns to start.
+6. The damp pull-up widened from 2 to 8 um, so damp closes sooner after the switches open: the
+   worst falling edge at ss_cold fell from 1.91 to 1.85 V and at ff_hot from 3.17 to 2.99 V
+   (the schematic core at commit 140a106 gives the first figures), the device peak at ff_hot
+   stayed at 3.06 V on the first rise, and the decay at tt grew from 4.46 to 4.67 ns.
+7. A 120 ohm load on tank_n through 20 pF, equal to the match's load on tank_p: 2.15 V settled
+   and 2.59 V peak at ff_hot, but ss_cold trimmed to code 111 at 495 MHz, out of the channel,
+   and its carrier did not start within a 60 ns one after one zero bit.
+
+No attempt kept start-up, channel and output power while bringing every pair under 1.98 V. The
+limit needs a stack current set by a reference rather than by the supply and the thresholds,
+switched with the data, within the idle budget, and a turn-off that does not dump the coil's
+current into the tank. That is a change of architecture with its own review, so device_voltage
+stays listed in signoff/pending with these figures.
+
+Trim bank nodes missing from the extracted core's record
+--------------------------------------------------------
+The stress bench first probed the trim bank's switch and inverter nodes as v(xdut.xcore.xtrim.en0),
+which names the schematic's hierarchy. The extracted core is flat, the nodes come out as
+xtrim_en0, and ngspice refused every such vector. The bank's inner nodes are now ports of
+tx_trim and nets of tx_core, so one name reaches them on the schematic and on the extracted
+core. LVS is unchanged.
+
+Trim code stepped under a running carrier
+-----------------------------------------
+The trim search held the data pin high from code 000 to code 111, so each newly opened bit's
+switch node was pumped below ground while its bias device's gate sat at vdd. The search now
+drops data for two reference clocks before each change of the trim pins and keeps it low for
+two after, and the testbench fails a change made while data is high or within one reference
+period of an edge.
+
+Match bench operating point through the transient fallback
+----------------------------------------------------------
+The match bench drives its input and balance nodes with AC current sources into capacitors, so
+they had no DC path. ngspice found the matrix singular, failed gmin and source stepping, and
+reached the operating point only through its transient fallback. Each node now has 1 Gohm to
+ground, which moves the input resistance by 0.001 ohm.

@@ -49,6 +49,27 @@ def finish_edges(figure, axes, titles, name):
     figure.savefig(DOC / name, dpi=90)
 
 
+def stress_plot(run):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
+    windows = ((18e-9, 30e-9), (76e-9, 88e-9))
+    for corner in ("ss_cold", "tt", "ff_hot"):
+        wave = read_wrdata(run / "stress" / corner / "stress.txt")
+        difference = wave.column("v(xdut.tank_p)") - wave.column("v(xdut.tank_n)")
+        for axis, (start, stop) in zip(axes, windows):
+            inside = (wave.time >= start) & (wave.time <= stop)
+            axis.plot(wave.time[inside] * 1e9, difference[inside], linewidth=0.8, label=corner)
+    for axis, title in zip(axes, ("first rising edge after a long zero", "first falling edge")):
+        for level in (1.98, -1.98):
+            axis.axhline(level, color="k", linestyle="--", linewidth=0.8)
+        axis.set_xlabel("time (ns)")
+        axis.set_title(title, fontsize=10)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("tank_p - tank_n (V), rating dashed")
+    axes[1].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(DOC / "stress.png", dpi=90)
+
+
 def channel_plot(run):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
@@ -135,6 +156,7 @@ def spectrum_plot(run):
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/ook_tx/spec")
     keying_plot(run)
+    stress_plot(run)
     channel_plot(run)
     stream_plot(run)
     model_plot(run)

@@ -24,7 +24,8 @@ Image Transmitter for Wireless Capsule Endoscopy, Sections 3 and 4) and resized 
 ## Results
 
 Every figure below comes from `signoff run` on signoff/ook_tx.toml and signoff/tx_core.toml at
-commit 555d33c, where both end SIGNOFF PASS. The core (switches, pair, damping switch, kick
+commit 1c4cb63. signoff/tx_core.toml ends SIGNOFF PASS, and signoff/ook_tx.toml ends SIGNOFF OPEN,
+because the device-voltage rows miss at every corner and are listed in signoff/pending. The core (switches, pair, damping switch, kick
 units and trim bank) is drawn and extracted with capacitance only. The driver, the match, the
 tap and the coils are schematics, which is why signoff labels the macro's rows "on the
 schematic". "Extracted core" below means the extracted core inside the schematic driver, match
@@ -57,14 +58,17 @@ benches that hold the extracted core.
 | occupied_bandwidth, 99% (stretch) | reported | tt (range over corners) | 204 MHz (160 to 204) | model |
 | model_key_fast (and model_key_fast_ss_cold), model_key_clean | at most 9 / 6 ns | worst ss_cold | 4.74 / 4.51 ns | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | once | 0, 0 | RTL in Icarus |
-| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | slow and fast Liberty | 0, 0.606 ns, 0.183 ns | stock flow, sky130hd |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | slow and fast Liberty | 0, 0.587 ns, 0.151 ns | stock flow, sky130hd |
 | tap_quiet, tap_frequency, tap_duty, tap_start, tap_device_voltage | own rows | every corner | 0 edges, 0.0002%, 49.1 to 53.7%, at most 5.23 ns, at most 1.93 V | extracted core |
 | match_input | 100 to 130 ohm | every corner | 115.4 to 124.9 ohm | schematic |
 | stream_100 (stretch) | 0 errors | every corner | 0 at each | extracted core |
 | reach_typical (stretch) | at least 0 dBm | tt | +5.37 dBm | extracted core |
-| device_voltage (stretch) | at most 1.98 V | tt / worst ff_hot | 2.44 / 3.16 V, missed | extracted core |
+| device_voltage, gate-source, gate-drain, gate-body, drain-source | at most 1.98 V | tt / ss_cold / worst ff_hot | 2.53 / 2.06 / 3.19 V, missed, listed | extracted core |
+| device_voltage_supply_ends, device_voltage_ff_cold | at most 1.98 V | 1.62 and 1.98 V; ff at 0 C | 2.06 to 3.19 V; 3.43 V, missed, listed | extracted core |
+| stress_phases, falling-edge phase gap | at most 60 deg | every corner | at most 46 deg | extracted core |
+| junction_forward, tank_swing, efficiency_on (stretch) | printed | every corner | 0.25 to 0.46 V, 1.52 to 2.76 V, 26 to 44% | extracted core |
 | DRC, LVS, PEX of tx_core | clean, match | | clean, match | layout |
-| planted faults | caught | | all four | |
+| planted faults | caught | | all four built; fault_circuit_swing not built, listed | |
 
 The channel at the crossings that signoff does not run is recorded in the datasheet, from
 `make crossings`, and its misses are listed. The rows still open are listed in
@@ -88,10 +92,10 @@ that everything that failed is on the pending list.
 | `make gds` | draws the core with Magic from layout/tx_core.tcl into build/gds/tx_core.gds |
 | `make layout-plot` | redraws doc/tx_core_layout.png from that GDS |
 | `make blocks` | the block benches of the design review at tt and ss_cold |
-| `make keying CORNER=ss_cold` | one macro bench at one corner (also channel, idle, stream100, match, model) |
+| `make keying CORNER=ss_cold` | one macro bench at one corner (also stress, channel, idle, stream100, match, model) |
 | `make logic` | the trim search's testbench and reset test in Icarus |
 | `make flow` | the trim search through the stock OpenROAD flow, with its slack at the slow and fast corners |
-| `make crossings` | keying and channel at the crossings of the supply, temperature and passive ranges, and idle at the hot ones, from benches/crossings.toml; outside CI |
+| `make crossings` | keying, stress and channel at the crossings of the supply, temperature and passive ranges, and idle at the hot ones, from benches/crossings.toml; outside CI |
 | `make stimulus` | regenerates the PRBS7 sources in tests/cases |
 | `make plots` | redraws the datasheet plots from the last `make signoff` |
 
@@ -106,7 +110,7 @@ that everything that failed is on the pending list.
 | flow/ | the stock OpenROAD flow script, its configuration and constraints |
 | layout/ | the Magic script that draws the core, its plot, and its wiring resistance budget (layout/rbudget.py) |
 | benches/ | ngspice decks of the macro and of the blocks, the shared trim sweep, and the crossings configuration |
-| meas/ | envelope, carrier frequency, slicer, spectrum, PRBS generator and tap measurement, in Python with numpy |
+| meas/ | envelope, carrier frequency, slicer, spectrum, PRBS generator, device voltage and stress, and tap measurement, in Python with numpy |
 | signoff/ | the configurations (macro, drawn core), the locked limits copied from the specification, and the pending list |
 | tests/ | measurement and model tests; tests/cases holds the generated PRBS7 sources, tests/faults the planted faults |
 | doc/ | datasheet, design review, failure notes and plots |
