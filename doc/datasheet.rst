@@ -727,7 +727,7 @@ sky130hd, at the slow and fast Liberty corners with a 5% derate.
      - 0
      - 0
    * - worst slack, slow corner (ss, 100 C, 1.60 V)
-     - 0.587 ns
+     - 0.586 ns
      - at least 0
    * - worst slack, fast corner (ff, -40 C, 1.95 V)
      - 0.151 ns

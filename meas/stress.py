@@ -71,7 +71,8 @@ def largest_gap(phases):
 
 
 def measure_stress(time, rf_out, data, nets, supply):
-    """Tank swing by phase of the keying, device voltages, and efficiency while on."""
+    """Tank swing at each phase of the keying, the falling edges' carrier phases, and the current
+    and efficiency while a long one is settled."""
     bursts = pulses(time, data)
     first_rise, first_fall = bursts[0]
     frequency = carrier_frequency(time, rf_out, first_fall - SETTLED_LENGTH, first_fall)

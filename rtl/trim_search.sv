@@ -56,11 +56,14 @@ module trim_search #(
   typedef enum logic [1:0] {IDLE, QUIET, SETTLING, COUNTING} state_t;
 
   state_t                  state;
-  logic                    finished;
-  logic                    force_on;
-  logic                    keyed;
-  logic                    trying;
-  logic                    concluded;
+  struct packed {
+    logic finished;
+    logic force_on;
+    logic keyed;
+    logic trying;
+    logic concluded;
+    logic failed;
+  } flags;
   logic                    nearer;
   logic                    kept;
   logic [2:0]              code;
@@ -81,12 +84,7 @@ module trim_search #(
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      finished <= 1'b0;
-      force_on <= 1'b0;
-      keyed <= 1'b0;
-      trying <= 1'b0;
-      concluded <= 1'b0;
-      fail <= 1'b0;
+      flags <= '0;
       code <= '0;
       best_code <= '0;
       best_error <= COUNT_BITS'(LIMIT + 1);
@@ -94,18 +92,13 @@ module trim_search #(
       timer <= '0;
     end else if (bypass_sync[1]) begin
       state <= IDLE;
-      finished <= 1'b0;
-      force_on <= 1'b0;
-      keyed <= 1'b0;
-      trying <= 1'b0;
-      concluded <= 1'b0;
-      fail <= 1'b0;
+      flags <= '0;
     end else begin
       case (state)
         IDLE:
-          if (!finished) begin
+          if (!flags.finished) begin
             state <= QUIET;
-            force_on <= 1'b1;
+            flags.force_on <= 1'b1;
             code <= '0;
             best_error <= COUNT_BITS'(LIMIT + 1);
             timer <= '0;
@@ -118,28 +111,28 @@ module trim_search #(
           timer <= timer + 1'b1;
 
           // decide on the code just counted
-          if (timer == 0 && trying && nearer) begin
+          if (timer == 0 && flags.trying && nearer) begin
             best_error <= error;
             best_code <= code;
           end
 
           // next code, or the result
           if (timer == GAP - 1) begin
-            if (!trying) trying <= 1'b1;
-            else if (code == 3'd7) concluded <= 1'b1;
+            if (!flags.trying) flags.trying <= 1'b1;
+            else if (code == 3'd7) flags.concluded <= 1'b1;
             else code <= code + 1'b1;
           end
 
           if (timer == 2 * GAP - 1) begin
             timer <= '0;
-            if (concluded) begin
+            if (flags.concluded) begin
               state <= IDLE;
-              finished <= 1'b1;
-              force_on <= 1'b0;
-              fail <= !kept;
+              flags.finished <= 1'b1;
+              flags.force_on <= 1'b0;
+              flags.failed <= !kept;
             end else begin
               state <= SETTLING;
-              keyed <= 1'b1;
+              flags.keyed <= 1'b1;
             end
           end
         end
@@ -158,7 +151,7 @@ module trim_search #(
           timer <= timer + 1'b1;
           if (timer == WINDOW - 1) begin
             state <= QUIET;
-            keyed <= 1'b0;
+            flags.keyed <= 1'b0;
             timer <= '0;
           end
         end
@@ -166,9 +159,10 @@ module trim_search #(
     end
 
   // pins
-  assign done = finished;
-  assign trim = concluded ? (kept ? best_code : trim_pin) : trying ? code : trim_pin;
-  assign tap_en = force_on;
-  assign data = force_on ? keyed : tx_data;
+  assign done = flags.finished;
+  assign fail = flags.failed;
+  assign trim = flags.concluded ? (kept ? best_code : trim_pin) : flags.trying ? code : trim_pin;
+  assign tap_en = flags.force_on;
+  assign data = flags.force_on ? flags.keyed : tx_data;
 
 endmodule

@@ -58,7 +58,7 @@ benches that hold the extracted core.
 | occupied_bandwidth, 99% (stretch) | reported | tt (range over corners) | 204 MHz (160 to 204) | model |
 | model_key_fast (and model_key_fast_ss_cold), model_key_clean | at most 9 / 6 ns | worst ss_cold | 4.74 / 4.51 ns | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | once | 0, 0 | RTL in Icarus |
-| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | slow and fast Liberty | 0, 0.587 ns, 0.151 ns | stock flow, sky130hd |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | slow and fast Liberty | 0, 0.586 ns, 0.151 ns | stock flow, sky130hd |
 | tap_quiet, tap_frequency, tap_duty, tap_start, tap_device_voltage | own rows | every corner | 0 edges, 0.0002%, 49.1 to 53.7%, at most 5.23 ns, at most 1.93 V | extracted core |
 | match_input | 100 to 130 ohm | every corner | 115.4 to 124.9 ohm | schematic |
 | stream_100 (stretch) | 0 errors | every corner | 0 at each | extracted core |
