@@ -31,8 +31,16 @@ test: meas-test signoff
 meas-test: deps
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core's run is short and uses three cores, so it runs beside the macro's and its
+# report is printed after it
 signoff: $(STIMULUS) gds
-	status=0; for config in signoff/tx_core.toml $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build
+	status=0; \
+	$(SIGNOFF) run signoff/tx_core.toml > build/signoff-tx_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff-tx_core.log; \
+	exit $$status
 
 # the drawn core, from the kit's Magic generators
 gds: build/gds/tx_core.gds

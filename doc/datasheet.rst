@@ -17,7 +17,7 @@ sets the trim pins to the code nearest 450 MHz.
 The core (switches, pair, damping switch, kick capacitors and trim bank) is drawn and
 extracted with capacitance only. The driver, the match, the tap and the two coils are
 schematics. Unless a figure says otherwise, it comes from ``signoff run`` on
-signoff/ook_tx.toml and signoff/tx_core.toml at commit 1c4cb63 with the extracted core, and is
+signoff/ook_tx.toml and signoff/tx_core.toml at commit 2b8023d with the extracted core, and is
 a transistor figure. signoff labels the macro's rows "on the schematic" because the driver and
 the match have no layout. Figures of the real-number model are marked as such.
 

@@ -409,7 +409,7 @@ M2's current from a replica through an AC-coupled gate. The reviewer built an ap
 from the proposal's sizes in ngspice with the PDK's models (2.71 V settled at ff_hot against
 2.76 V on the extracted core, start-up 6.2 ns at ss_cold against 4.43 ns), so the figures of
 the first four rows come from that bench and show direction and size, not sign-off values. In
-the last column, "signoff run" is ``signoff run`` on signoff/ook_tx.toml at commit 1c4cb63.
+the last column, "signoff run" is ``signoff run`` on signoff/ook_tx.toml at commit 2b8023d.
 
 .. list-table::
    :header-rows: 1

@@ -257,7 +257,7 @@ matches only ``fail:`` lines.
 Device voltage beyond the rating
 --------------------------------
 The stress bench reads gate to source, drain and body and drain to source of every core device
-and driver output stage over nine falling-edge phases. At commit 140a106, on the extracted core,
+and driver output stage over nine falling-edge phases. In the signoff run at commit 2b8023d, on the extracted core,
 every corner and supply end misses the 1.98 V rating: 3.19 V at ff_hot (M1, gate to drain),
 3.43 V at ff with 1.98 V and 0 C, 2.53 V at tt, and 2.06 V at ss_cold (M1, drain to source, at a
 falling edge), with drain junctions forward biased by up to 0.62 V.

@@ -24,7 +24,7 @@ Image Transmitter for Wireless Capsule Endoscopy, Sections 3 and 4) and resized 
 ## Results
 
 Every figure below comes from `signoff run` on signoff/ook_tx.toml and signoff/tx_core.toml at
-commit 1c4cb63. signoff/tx_core.toml ends SIGNOFF PASS, and signoff/ook_tx.toml ends SIGNOFF OPEN,
+commit 2b8023d. signoff/tx_core.toml ends SIGNOFF PASS, and signoff/ook_tx.toml ends SIGNOFF OPEN,
 because the device-voltage rows miss at every corner and are listed in signoff/pending. The core (switches, pair, damping switch, kick
 units and trim bank) is drawn and extracted with capacitance only. The driver, the match, the
 tap and the coils are schematics, which is why signoff labels the macro's rows "on the
@@ -88,7 +88,7 @@ that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | the main job: the PRBS7 stream at 50 Mb/s at tt, printing errors and average power |
-| `make test` | what CI runs: the measurement tests, then the core's GDS and `signoff run` whole on signoff/tx_core.toml and signoff/ook_tx.toml |
+| `make test` | what CI runs: the measurement tests, then the core's GDS and `signoff run` whole on signoff/tx_core.toml and signoff/ook_tx.toml, side by side, the core's report printed last |
 | `make gds` | draws the core with Magic from layout/tx_core.tcl into build/gds/tx_core.gds |
 | `make layout-plot` | redraws doc/tx_core_layout.png from that GDS |
 | `make blocks` | the block benches of the design review at tt and ss_cold |
