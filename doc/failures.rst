@@ -330,3 +330,12 @@ The match bench drives its input and balance nodes with AC current sources into 
 they had no DC path. ngspice found the matrix singular, failed gmin and source stepping, and
 reached the operating point only through its transient fallback. Each node now has 1 Gohm to
 ground, which moves the input resistance by 0.001 ohm.
+
+CI past 30 minutes with the stress bench
+----------------------------------------
+The stress bench adds eleven extracted runs of about 90 s each, and CI on a clean clone took
+30 min 21 s at commit 2b8023d. signoff starts rows in the order they are written, so the three
+100 Mb/s streams of stream_100_every_corner (about 215 s each) started last and ran alone for
+the final two minutes, and the drawn core's sign-off ran before the macro's. That row now comes
+first among the own rows and the two sign-off runs go side by side, which gave 28 min 52 s at
+commit cbbc710.
