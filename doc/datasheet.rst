@@ -229,6 +229,14 @@ tank until the damping switch closes. The circuit stays as it is, and device_vol
 device_voltage_supply_ends and device_voltage_ff_cold stay listed in signoff/pending. The
 causes and seven attempts are in doc/failures.rst (Device voltage beyond the rating).
 
+A stack current set from a replica was tried next, in six attempts on the schematic core with
+an ideal replica current (doc/failures.rst, Set stack current from a replica). A limit at one
+switch leaves the tank's mean level near the other rail, so tank_n still passes 1.98 V after a
+fall at ff_hot. A limit at both switches centred the mean level and came within 0.04 V of the
+rating at ff_hot, but ss_cold did not start and the carrier rose by up to 21% at ff_hot against
+none at ss_cold. None of the attempts held start-up, the channel and the rating together, so
+none was built into the macro.
+
 .. list-table::
    :header-rows: 1
 
@@ -823,8 +831,9 @@ Limitations
 The tank swings beyond the rating of the 1.8 V devices at every corner and supply end, from
 2.01 V at ss_hot to 3.19 V at ff_hot and 3.43 V at ff, 1.98 V, 0 C (see Device voltage). The
 device_voltage rows gate in signoff/ook_tx.toml and are listed in signoff/pending, so the macro
-is not fit for a release until the stack current is set by a reference and the turn-off no
-longer dumps the coil current into the tank. The tank nodes also differ by 29% in amplitude at
+is not fit for a release until the stack current is set by a reference at both switches,
+with the tank's mean level centred, and the turn-off no longer dumps the coil current into the
+tank. The tank nodes also differ by 29% in amplitude at
 ff_hot. The channel misses at the crossings
 listed above.
 

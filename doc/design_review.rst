@@ -9,7 +9,8 @@ at commit e3608bd (the circuits are the same at both), all on the schematic with
 loads. The first cut was then reviewed (findings 11 to 17), the start-up fix changed the
 architecture and had a review of its own (findings 18 to 24), and the core was drawn. The
 real-number model, the trim search and the carrier tap had a review of their own (findings 25
-to 34), and so did the reading of the device voltages (findings 35 to 40). The later tables name the runs that close their findings, most of them on the
+to 34), and so did the reading of the device voltages (findings 35 to 40) and the set stack
+current (findings 41 to 48). The later tables name the runs that close their findings, most of them on the
 extracted core.
 
 .. list-table::
@@ -485,14 +486,153 @@ technique not shown, because the first-rise step, the single-ended excess and a 
 limit from real devices had not been tried. Attempts 5 to 7 of the failure note (a mirrored
 header with a precharged bypass, an earlier damp, equal node loading) were run after the review.
 
+Review of the set stack current
+-------------------------------
+
+Before a reference block was built, one reviewer who had no part in the design got only the
+specification, this document, doc/failures.rst and a proposal: a threshold-over-resistor
+reference (tx_bias) switched with the data into a diode-connected replica of the footer, the
+footer's gate passed from that replica rail by an nfet so that the footer limits the stack
+current, vbot bypassed and precharged, damp closing first at tt and ff, on_b's low level above
+vss, and the carrier re-centred with the coil. The proposal carried the figures of attempts 2
+to 4 of doc/failures.rst (Set stack current from a replica). The reviewer ran small ngspice
+decks of the replica, the pass device, the footer, a reservoir and a Vgs-over-res_high_po loop
+at the corners, and did not run the core, any macro bench, the extracted core or a mismatch
+Monte Carlo. Mismatch comes from the PDK's coefficient by hand.
+
+The window is the range of set current in which start-up holds 9 ns and every pair holds
+1.98 V, from the attempts' figures. Its upper bounds rest on two ff_hot points and are rough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower bound (mA) and its case
+     - Upper bound (mA) and its case
+     - Window
+   * - tt
+     - 2.4, start-up 8.89 ns at 2.43 mA
+     - about 3.2, 1.87 V at 2.43 mA
+     - 2.8 mA +/-14%
+   * - ss_hot
+     - not shown below 3.7 mA (7.47 ns), reach not binding
+     - about 5.0, 1.80 V at 3.70 mA
+     - open above 3.7 mA
+   * - ss_cold
+     - about 3.6, start-up 7.99 ns with vbot precharged to 0 V
+     - below 3.5, 1.99 to 2.01 V at 3.53 to 3.60 mA
+     - empty
+   * - ff_hot
+     - not shown (6.09 ns at 2.40 mA)
+     - about 1.2, 2.15 V at 2.40 mA
+     - empty at the 2.3 mA target
+
+Against it stands the spread of the current: the resistor sheet (+14/-15%), three sigma of
+replica-to-footer mismatch (3.36 mV um over the square root of 15 x 0.15 um2 gives 2.24 mV, or
+3.4 to 4.3% per sigma at a gm/Id of 15 to 19 per volt), and the reference's own tracking, which
+gives 1.17 times its ff_hot current at ss_hot against the 1.39 wanted. Together that is about
++/-26% (+/-18% root sum square), so the window does not hold it at any corner, and at ss_cold
+and ff_hot it is empty before any spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 41
+     - No precharge of vbot meets start-up, decay and the rating together, even with an ideal
+       rail. Precharged to 0 V, ff_hot gives 2.19 V on the first rise. With a diode
+       precharge, ss_cold starts in 12.4 ns and the decay takes 6.80 ns at tt and 7.39 ns at
+       ff_hot. Without one, start-up takes 11.2 to 13.5 ns.
+     - blocker
+     - Not built. The next circuit must precharge each bypass to its operating level and pass
+       key_fast, key_clean and device_voltage at every corner with one scheme.
+     - key_fast, key_clean, device_voltage
+     - attempts 2 to 4, doc/failures.rst
+   * - 42
+     - The window counted only the tank difference. At ff_hot the tank's mean level is about
+       1.3 V, so tank_n against 0 V holds 1.98 V only below about 1.20 V of settled
+       difference, with nothing for turn-off. The trim bank's bias devices read 2.15 to 2.22 V
+       after a fall and damp's gate to drain about 2.03 V while on.
+     - blocker
+     - Attempt 6 (a limit at both switches) was run in answer and centred the mean level:
+       junction forward bias fell to 0.04 V and ff_hot to 2.02 V, but ss_cold did not start.
+       The budget is now written per pair, against vss as well as across the tank.
+     - device_voltage, junction_forward
+     - 2.02 V at ff_hot, no start at ss_cold (attempt 6)
+   * - 43
+     - A diode-connected replica drains its own reservoir while the branch is off: at ss_cold
+       vbn falls from 0.76 to 0.42 V in 50 us with 20 pF, and no carrier starts after a long
+       zero. Keeping the branch on costs 57.5 uA at ff_hot. Each edge takes about 1.6 pC, and
+       droop times recovery is fixed at about 1.1 V ns.
+     - blocker
+     - Not built. A reference switched with the data needs a held bias that does not drain
+       while idle, or a bias whose recovery fits a 10 ns bit, within 2 uA of idle current.
+     - keying after 50 us of zeros and after one zero bit, PRBS7 at 100 Mb/s, with tx_bias as
+       transistors
+     - reviewer's reservoir decks
+   * - 44
+     - The 600 um footer at L = 0.15 um moves about 2.5 mA/V with vbot, so its current follows
+       the replica only with vbot near vbn. This is the probes' -13% to +16% from target.
+     - major
+     - Not built. A replica of the whole stack at the footer's drain level, or the error
+       counted in the window.
+     - a set-current bench printing I_on against the replica at every corner
+     - reviewer's footer deck
+   * - 45
+     - The window is narrower than the spread of the current (table above).
+     - major
+     - None in this form. The current that holds ff_hot under the rating cannot start ss_cold
+       in 9 ns.
+     - tx_bias mismatch rows at ff_hot and ss_hot, device_voltage, key_fast
+     - window table above
+   * - 46
+     - At ss_cold the nfet pass brings on to 43% of the footer current 0.5 ns after the edge,
+       and the tank_p kick falls to 47% of its size, which leaves about 1 ns of start-up
+       margin on the schematic.
+     - major
+     - Not built. The on-side kick units need a rail-to-rail node in phase with on, or the
+       pass a transmission gate.
+     - key_fast at ss_cold after one zero bit on the extracted core
+     - 7.99 ns after one zero bit (attempt 2)
+   * - 47
+     - Code 000 ranges from 450.3 to 530.0 MHz over the corners (1.177), and a coil moves
+       every corner alike, so after re-centring ss_hot's top code reaches only about 430 MHz.
+       Three bits of at most 1.8% allow at most 1.137.
+     - blocker
+     - None with this bank. The current law has to narrow the carrier spread.
+     - channel, trim_step at every corner and supply end
+     - 1.156 to 1.177 (attempts 2 and 4)
+   * - 48
+     - The reference's start-up circuit, its off-state current and a supply-ramp run are not
+       given. At ff_hot the start-up device must stay under 1.36 uA.
+     - minor
+     - Not built.
+     - a tx_bias start-up bench with 1 us and 1 ms ramps at every corner
+     - none
+
+Checked and found sound by that review: idle current at ff_hot of 0.64 uA with the reference
+counted, provided the branch is off; the reference's lowest current at ff_hot (0.28 uA against
+0.41 uA at ss_cold); vbn at 0.62 to 0.76 V over the corners, which keeps the footer's gate well
+inside its rating; a ripple on on of about 20 to 30 mV; the first rise of 1.28 to 1.49 V with
+the diode precharge; a turn-off excess on the difference of 0.25 to 0.30 V; and reach at ss_hot
+near +3 dBm. Attempts 5 and 6 of doc/failures.rst were run after the review, and none of the
+attempts was built into the macro.
+
 Open
 ----
 
 The tank swings beyond the rating of the 1.8 V devices at every corner and supply end
-(findings 13 and 35 to 40, doc/failures.rst). The device_voltage rows gate in
-signoff/ook_tx.toml and stay listed in signoff/pending with their figures. A stack current
-set by a reference and a quieter turn-off are a change to the architecture and would need the
-same review before they are built.
+(findings 13, 35 to 40 and 41 to 48, doc/failures.rst). The device_voltage rows gate in
+signoff/ook_tx.toml and stay listed in signoff/pending with their figures. The set-current
+attempts point to a limit at both switches, each bypass precharged to its operating level and a
+current law that keeps the carrier spread inside the trim span, and that circuit gets the same
+review before it is built.
 
 Block benches
 -------------

@@ -308,6 +308,70 @@ switched with the data, within the idle budget, and a turn-off that does not dum
 current into the tank. That is a change of architecture with its own review, so device_voltage
 stays listed in signoff/pending with these figures.
 
+Set stack current from a replica
+--------------------------------
+The stack current was then set from a replica, as the failure above asks. Each attempt was run
+on a copy of commit 2fceefa with the change applied and not committed, with ``signoff sim
+signoff/ook_tx.toml stress`` and ``keying`` on the schematic core at the trimmed code of each
+corner. The replica current came from an ideal source into a diode-connected nfet of 15 um at
+L = 0.15 um (a fortieth of the footer), or a pfet of the same size for attempt 5, through an
+ideal unity buffer, so the attempts show what the stack does with a set current and not what a
+real reference adds. "Device" is the stress bench's largest pair over every core device and
+driver output stage.
+
+1. The on chain's last pfet sourced from the replica rail, so on swings between 0 V and the
+   replica level, and vbot bypassed to vss by 2 to 20 pF and precharged to vss while data is
+   zero. With the pfet's body at vdd, on never reached the rail and the footer gate was set by
+   the kick ripple alone. With the body at the rail, the pfet still has only the rail voltage
+   of drive (0.7 V at tt), so on rose over tens of nanoseconds, and the carrier at tt and
+   ss_cold decayed before the footer carried its current and did not restart. At ff_hot and
+   3 mA the settled difference was 1.38 V, but the first rise reached 2.05 V with 2 pF, and
+   2.45 V with 20 pF.
+2. The same rail passed to on by a 60 um nfet gated from the on chain, a 5 pF bypass precharged
+   to vss, 3 mA. on settles within the edge, and tt held every pair at 1.92 V with start-up of
+   1.73 ns. ff_hot reached 2.22 V: the settled difference was 1.29 V, but the tank's mean level
+   sits at vdd less M1's source-gate voltage (about 1.3 V), so tank_n rose to 2.22 V after a
+   falling edge, where the trim bank's bias devices have their gates at 0 V, and the first rise
+   gave 2.19 V because the precharged bypass lets the stack run unlimited until vbot charges.
+   ss_cold read 2.00 V (M1, drain to source, at a falling edge), since the footer level there
+   does not bind, and its start after one zero bit took 7.99 ns against 3.13 ns after a long
+   zero. The carrier at code 000 rose to 493.6 MHz at tt and 521.6 MHz at ff_hot but stayed at
+   451.1 MHz at ss_cold, a spread of 1.156 that three bits of at most 1.8% cannot span.
+3. As attempt 2 without the precharge: the first rise fell to the settled difference, but
+   vbot then starts high, the kick decays before the footer pulls it down, and start-up took
+   11.2 ns at ff_hot and 13.5 ns at ss_cold.
+4. As attempt 2 with vbot precharged by a diode-connected nfet (2/0.5 um) instead of a switch,
+   a 3 pF bypass, and the set current per corner as a threshold-over-resistor reference would
+   give it (2.3 mA at ff_hot, 2.8 at tt, 3.2 at ss_hot, 3.5 at ss_cold). ss_hot held 1.80 V and
+   tt 1.87 V, but ff_hot still read 2.15 V (tank_n after a fall) and ss_cold 2.01 V. Start-up
+   after one zero bit took 12.4 ns at ss_cold and 8.89 ns at tt, and the decay took 6.80 ns
+   at tt and 7.39 ns at ff_hot against 6 ns.
+5. The limit at the header instead: on_b pulled down to a pfet replica rail by a 110 um pfet,
+   vtop bypassed to vdd by 5 pF and precharged to vdd while data is zero, 3 mA. The tank's mean
+   level then follows vss, the first rise at ff_hot reached 2.21 V and the device peak 2.45 V,
+   tt carried 4.7 mA with 2.24 V, and ss_cold did not start after one zero bit.
+6. Both limits together, as attempts 2 and 5 with the header's replica set at 4 mA and then
+   8 mA against the footer's 3 mA, each switch node bypassed by 5 pF and precharged to its rail.
+   The tank's mean level then sits between the rails: the largest junction forward bias fell to
+   0.04 V, tt held 1.86 V, and ff_hot read 2.02 V, where the core and the bank stay at 2.00 to
+   2.02 V and on_b overshoots vdd at a falling edge through the tank_n kick units. Start-up
+   took 6.6 ns at tt and 6.9 to 7.4 ns at ff_hot, ss_cold started at no code, and the carrier at
+   code 000 rose to 503.6 MHz at tt and 546.1 MHz at ff_hot.
+
+The attempts show three causes that a set current alone does not remove. A limit at one
+switch leaves the tank's mean level near the other rail (about 1.3 V at ff_hot with the footer
+limiting), so tank_n passes 1.98 V after a fall at any current that keeps start-up at ss_cold,
+and the trim bank's bias and switch devices and the damping switch, whose gates sit at a rail,
+read it. Attempt 6 shows that a limit at both switches centres the mean level. A bypass that
+keeps M2's transconductance must be precharged to start within 9 ns, and the precharge lets the
+stack run unlimited for the first nanoseconds, which sets the first rise, while a bypass
+precharged to a rail starves ss_cold once both switches limit. The carrier rises 10 to 21% at
+tt and ff_hot with the smaller swing but not at ss_cold, where the limit does not bind, so the
+spread outgrows the trim span. The next circuit therefore needs both limits, each bypass
+precharged to its operating level, the tank_n kick units off a rail-swinging gate, and the
+carrier's pushing kept equal at every corner. The circuit of commit 2fceefa stays, and
+device_voltage stays listed with its figures.
+
 Trim bank nodes missing from the extracted core's record
 --------------------------------------------------------
 The stress bench first probed the trim bank's switch and inverter nodes as v(xdut.xcore.xtrim.en0),
