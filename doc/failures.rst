@@ -356,20 +356,26 @@ driver output stage.
    0.04 V, tt held 1.86 V, and ff_hot read 2.02 V, where the core and the bank stay at 2.00 to
    2.02 V and on_b overshoots vdd at a falling edge through the tank_n kick units. Start-up
    took 6.6 ns at tt and 6.9 to 7.4 ns at ff_hot, ss_cold started at no code, and the carrier at
-   code 000 rose to 503.6 MHz at tt and 546.1 MHz at ff_hot.
+   code 000 rose to 503.6 MHz at tt and 546.1 MHz at ff_hot. The pfet that pulls on_b down to
+   its rail has only the rail's 0.5 V of drive at ss_cold, below its threshold there.
+7. As attempt 6 with that pull-down an nfet gated from the on_b chain and the header's replica
+   at 6 mA. ff_hot read 2.03 V and tt 1.85 V, but ss_cold still started at no code, and
+   start-up took 8.7 ns at ff_hot and 9.5 ns at tt, because on and on_b now step only to their
+   rails and both kicks shrink with them.
 
 The attempts show three causes that a set current alone does not remove. A limit at one
 switch leaves the tank's mean level near the other rail (about 1.3 V at ff_hot with the footer
 limiting), so tank_n passes 1.98 V after a fall at any current that keeps start-up at ss_cold,
 and the trim bank's bias and switch devices and the damping switch, whose gates sit at a rail,
-read it. Attempt 6 shows that a limit at both switches centres the mean level. A bypass that
+read it. Attempts 6 and 7 show that a limit at both switches centres the mean level. A bypass that
 keeps M2's transconductance must be precharged to start within 9 ns, and the precharge lets the
 stack run unlimited for the first nanoseconds, which sets the first rise, while a bypass
 precharged to a rail starves ss_cold once both switches limit. The carrier rises 10 to 21% at
 tt and ff_hot with the smaller swing but not at ss_cold, where the limit does not bind, so the
-spread outgrows the trim span. The next circuit therefore needs both limits, each bypass
-precharged to its operating level, the tank_n kick units off a rail-swinging gate, and the
-carrier's pushing kept equal at every corner. The circuit of commit 2fceefa stays, and
+spread outgrows the trim span, and switch gates that step only to their rails lose the kick.
+The next circuit therefore needs both limits, each bypass precharged to its operating level,
+kick units with their full step on nodes that no longer ring past a rail, and the carrier's
+pushing kept equal at every corner. The circuit of commit 2fceefa stays, and
 device_voltage stays listed with its figures.
 
 Trim bank nodes missing from the extracted core's record
