@@ -329,7 +329,7 @@ driver output stage.
    2.45 V with 20 pF.
 2. The same rail passed to on by a 60 um nfet gated from the on chain, a 5 pF bypass precharged
    to vss, 3 mA. on settles within the edge, and tt held every pair at 1.92 V with start-up of
-   1.73 ns. ff_hot reached 2.22 V: the settled difference was 1.29 V, but the tank's mean level
+   1.73 ns. ff_hot reached 2.22 V. The settled difference was 1.29 V, but the tank's mean level
    sits at vdd less M1's source-gate voltage (about 1.3 V), so tank_n rose to 2.22 V after a
    falling edge, where the trim bank's bias devices have their gates at 0 V, and the first rise
    gave 2.19 V because the precharged bypass lets the stack run unlimited until vbot charges.
@@ -352,8 +352,8 @@ driver output stage.
    tt carried 4.7 mA with 2.24 V, and ss_cold did not start after one zero bit.
 6. Both limits together, as attempts 2 and 5 with the header's replica set at 4 mA and then
    8 mA against the footer's 3 mA, each switch node bypassed by 5 pF and precharged to its rail.
-   The tank's mean level then sits between the rails: the largest junction forward bias fell to
-   0.04 V, tt held 1.86 V, and ff_hot read 2.02 V, where the core and the bank stay at 2.00 to
+   The tank's mean level then sits between the rails, so the largest junction forward bias fell
+   to 0.04 V, tt held 1.86 V, and ff_hot read 2.02 V, where the core and the bank stay at 2.00 to
    2.02 V and on_b overshoots vdd at a falling edge through the tank_n kick units. Start-up
    took 6.6 ns at tt and 6.9 to 7.4 ns at ff_hot, ss_cold started at no code, and the carrier at
    code 000 rose to 503.6 MHz at tt and 546.1 MHz at ff_hot. The pfet that pulls on_b down to
@@ -363,16 +363,15 @@ driver output stage.
    start-up took 8.7 ns at ff_hot and 9.5 ns at tt, because on and on_b now step only to their
    rails and both kicks shrink with them.
 
-The attempts show three causes that a set current alone does not remove. A limit at one
+The attempts show four causes that a set current alone does not remove. A limit at one
 switch leaves the tank's mean level near the other rail (about 1.3 V at ff_hot with the footer
 limiting), so tank_n passes 1.98 V after a fall at any current that keeps start-up at ss_cold,
 and the trim bank's bias and switch devices and the damping switch, whose gates sit at a rail,
 read it. Attempts 6 and 7 show that a limit at both switches centres the mean level. A bypass that
 keeps M2's transconductance must be precharged to start within 9 ns, and the precharge lets the
-stack run unlimited for the first nanoseconds, which sets the first rise, while a bypass
-precharged to a rail starves ss_cold once both switches limit. The carrier rises 10 to 21% at
+stack run unlimited for the first nanoseconds, which sets the first rise. The carrier rises 10 to 21% at
 tt and ff_hot with the smaller swing but not at ss_cold, where the limit does not bind, so the
-spread outgrows the trim span, and switch gates that step only to their rails lose the kick.
+spread outgrows the trim span. Switch gates that step only to their rails lose the kick.
 The next circuit therefore needs both limits, each bypass precharged to its operating level,
 kick units with their full step on nodes that no longer ring past a rail, and the carrier's
 pushing kept equal at every corner. The circuit of commit 2fceefa stays, and
