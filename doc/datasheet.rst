@@ -229,7 +229,7 @@ tank until the damping switch closes. The circuit stays as it is, and device_vol
 device_voltage_supply_ends and device_voltage_ff_cold stay listed in signoff/pending. The
 causes and seven attempts are in doc/failures.rst (Device voltage beyond the rating).
 
-A stack current set from a replica was tried next, in seven attempts on the schematic core with
+A stack current set from a replica was tried next, in eight attempts on the schematic core with
 an ideal replica current (doc/failures.rst, Set stack current from a replica). A limit at one
 switch leaves the tank's mean level near the other rail, so tank_n still passes 1.98 V after a
 fall at ff_hot. A limit at both switches centred the mean level and came within 0.04 V of the

@@ -621,7 +621,7 @@ counted, provided the branch is off; the reference's lowest current at ff_hot (0
 0.41 uA at ss_cold); vbn at 0.62 to 0.76 V over the corners, which keeps the footer's gate well
 inside its rating; a ripple on on of about 20 to 30 mV; the first rise of 1.28 to 1.49 V with
 the diode precharge; a turn-off excess on the difference of 0.25 to 0.30 V; and reach at ss_hot
-near +3 dBm. Attempts 5 to 7 of doc/failures.rst were run after the review, and none of the
+near +3 dBm. Attempts 5 to 8 of doc/failures.rst were run after the review, and none of the
 attempts was built into the macro.
 
 Open

@@ -362,19 +362,26 @@ driver output stage.
    at 6 mA. ff_hot read 2.03 V and tt 1.85 V, but ss_cold still started at no code, and
    start-up took 8.7 ns at ff_hot and 9.5 ns at tt, because on and on_b now step only to their
    rails and both kicks shrink with them.
+8. As attempt 7 with the kick units moved off on and on_b to two nodes of their own, driven
+   rail to rail in phase with the switches. Start-up took 4.7 ns at tt and 6.0 ns at ff_hot,
+   ss_cold oscillated at only 0.09 V (code 111, 507 MHz), and ff_hot read 2.07 V on the on_b
+   pull-down, with the closed trim switches at 2.04 V after a fall because their drains are
+   pulled below 0 V.
 
-The attempts show four causes that a set current alone does not remove. A limit at one
-switch leaves the tank's mean level near the other rail (about 1.3 V at ff_hot with the footer
+The attempts show four causes that a set current alone does not remove. A limit at one switch
+leaves the tank's mean level near the other rail (about 1.3 V at ff_hot with the footer
 limiting), so tank_n passes 1.98 V after a fall at any current that keeps start-up at ss_cold,
 and the trim bank's bias and switch devices and the damping switch, whose gates sit at a rail,
-read it. Attempts 6 and 7 show that a limit at both switches centres the mean level. A bypass that
-keeps M2's transconductance must be precharged to start within 9 ns, and the precharge lets the
-stack run unlimited for the first nanoseconds, which sets the first rise. The carrier rises 10 to 21% at
-tt and ff_hot with the smaller swing but not at ss_cold, where the limit does not bind, so the
-spread outgrows the trim span. Switch gates that step only to their rails lose the kick.
-The next circuit therefore needs both limits, each bypass precharged to its operating level,
-kick units with their full step on nodes that no longer ring past a rail, and the carrier's
-pushing kept equal at every corner. The circuit of commit 2fceefa stays, and
+read it. Attempts 6 to 8 show that a limit at both switches centres the mean level. A bypass
+that keeps M2's transconductance must be precharged to start within 9 ns, and the precharge
+lets the stack run unlimited for the first nanoseconds, which sets the first rise. The carrier
+rises 10 to 21% at tt and ff_hot with the smaller swing but not at ss_cold, where the limit
+does not bind, so the spread outgrows the trim span. Switch gates that step only to their rails
+lose the kick, and limits that bind at ss_cold starve the stack there even with the kick
+restored. The next circuit therefore needs both limits with a current law that leaves ss_cold
+unlimited, each bypass precharged to its operating level, kick units with their full step on
+nodes that no longer ring past a rail, gate levels of the trim bank inside the rails, and the
+carrier's pushing kept equal at every corner. The circuit of commit 2fceefa stays, and
 device_voltage stays listed with its figures.
 
 Trim bank nodes missing from the extracted core's record
