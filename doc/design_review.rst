@@ -562,7 +562,8 @@ and ff_hot it is empty before any spread.
      - blocker
      - Attempt 6 (a limit at both switches) was run in answer and centred the mean level:
        junction forward bias fell to 0.04 V and ff_hot to 2.02 V, but ss_cold did not start.
-       The budget is now written per pair, against vss as well as across the tank.
+       Any later window is judged per pair, against vss as well as across the tank, as the
+       stress bench reads it.
      - device_voltage, junction_forward
      - 2.02 V at ff_hot, no start at ss_cold (attempt 6)
    * - 43
@@ -596,10 +597,10 @@ and ff_hot it is empty before any spread.
        and the tank_p kick falls to 47% of its size, which leaves about 1 ns of start-up
        margin on the schematic.
      - major
-     - Not built. The on-side kick units need a rail-to-rail node in phase with on, or the
-       pass a transmission gate.
+     - Attempt 8 moved the kick units to rail-to-rail nodes of their own, in phase with the
+       switches. That restores the kick but puts those nodes' drivers back at the rails.
      - key_fast at ss_cold after one zero bit on the extracted core
-     - 7.99 ns after one zero bit (attempt 2)
+     - 7.99 ns after one zero bit (attempt 2), 4.7 ns at tt and 6.0 ns at ff_hot (attempt 8)
    * - 47
      - Code 000 ranges from 450.3 to 530.0 MHz over the corners (1.177), and a coil moves
        every corner alike, so after re-centring ss_hot's top code reaches only about 430 MHz.

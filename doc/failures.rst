@@ -317,7 +317,8 @@ corner. The replica current came from an ideal source into a diode-connected nfe
 L = 0.15 um (a fortieth of the footer), or a pfet of the same size for attempt 5, through an
 ideal unity buffer, so the attempts show what the stack does with a set current and not what a
 real reference adds. "Device" is the stress bench's largest pair over every core device and
-driver output stage.
+driver output stage, the pass devices and kick drivers of the attempts included. The precharge
+devices and the replicas were not read.
 
 1. The on chain's last pfet sourced from the replica rail, so on swings between 0 V and the
    replica level, and vbot bypassed to vss by 2 to 20 pF and precharged to vss while data is
@@ -364,9 +365,9 @@ driver output stage.
    rails and both kicks shrink with them.
 8. As attempt 7 with the kick units moved off on and on_b to two nodes of their own, driven
    rail to rail in phase with the switches. Start-up took 4.7 ns at tt and 6.0 ns at ff_hot,
-   ss_cold oscillated at only 0.09 V (code 111, 507 MHz), and ff_hot read 2.07 V on the on_b
-   pull-down, with the closed trim switches at 2.04 V after a fall because their drains are
-   pulled below 0 V.
+   ss_cold oscillated at only 0.09 V (code 111, 507 MHz), and ff_hot read 2.07 V on the kick
+   nodes' own drivers, which ring past vdd at a fall, with the closed trim switches at 2.04 V
+   because their drains are pulled below 0 V.
 
 The attempts show four causes that a set current alone does not remove. A limit at one switch
 leaves the tank's mean level near the other rail (about 1.3 V at ff_hot with the footer
