@@ -73,9 +73,9 @@ benches that hold the extracted core.
 The channel at the crossings that signoff does not run is recorded in the datasheet, from
 `make crossings`, and its misses are listed. The rows still open are listed in
 `signoff/pending`, which CI prints. The device-voltage rows wait on a stack current set by a
-reference, whose eight attempts on the schematic core are in doc/failures.rst and their review in
-doc/design_review.rst. The datasheet is doc/datasheet.rst, the design review
-doc/design_review.rst and the design failure notes doc/failures.rst.
+reference. Eight attempts at it on the schematic core are in doc/failures.rst, and the review
+of its proposal is in doc/design_review.rst. The datasheet is doc/datasheet.rst, the design
+review doc/design_review.rst and the design failure notes doc/failures.rst.
 
 ## Tools
 
