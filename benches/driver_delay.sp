@@ -21,7 +21,7 @@ xswitch on on_b vtop vbot vdd_stack 0 tx_switch
 * the oscillator pair in dc, its tank nodes joined as the coil joins them
 xpair vtop vbot mid mid vdd_stack 0 tx_osc
 
-* damping switch with its channel at the tank common mode
+* damping switches from the joined tank nodes to ground, as in the core
 xdamp mid mid damp 0 tx_damp
 
 * the kick units on both switch gates, and the tank capacitance behind them at code 011
@@ -87,8 +87,9 @@ let skew = 1e12 * (skew_rise + skew_fall + abs(skew_rise - skew_fall)) / 2
 let t_damp_fall = 1e9 * (damp_fall - data_rise)
 let t_damp_rise = 1e9 * (damp_rise - data_fall)
 
-* damp must be at half swing before the first switch conducts, and the last switch
-* must be off before damp reaches half swing again
+* damp must be at half swing before the first switch conducts, and again before the last
+* switch opens, so that the coil's current leaves by the damping switches; damp_overlap is
+* how long damp has been past half swing when the last switch opens
 let conduct = (footer_start + header_start - abs(footer_start - header_start)) / 2
 let open = (footer_stop + header_stop + abs(footer_stop - header_stop)) / 2
 let damp_lead = 1e12 * (conduct - damp_fall)

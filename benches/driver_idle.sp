@@ -18,7 +18,7 @@ xswitch on on_b vtop vbot vdd_stack 0 tx_switch
 * the oscillator pair in dc, its tank nodes joined as the coil joins them
 xpair vtop vbot mid mid vdd_stack 0 tx_osc
 
-* damping switch with its channel at the tank common mode
+* damping switches from the joined tank nodes to ground, as in the core
 xdamp mid mid damp 0 tx_damp
 
 .save i(vdriver) i(vstack)

@@ -1,8 +1,9 @@
 # device sizes
 set L_MIN     0.15
+set L_SW      0.18
 set W_HEAD    600  ; set NF_HEAD 60
 set W_M1      302  ; set NF_M1   30
-set W_DAMP    80   ; set NF_DAMP 8
+set W_DAMP    100  ; set NF_DAMP 10
 set W_M2      102  ; set NF_M2   10
 set W_FOOT    600  ; set NF_FOOT 60
 set FIX_UNIT  12.4
@@ -149,23 +150,28 @@ load tx_core
 
 # stack devices
 # devices of one well share a guard-ring side, and the lower one draws no contacts on it.
-set head [mos tx_core_head pfet $W_HEAD $L_MIN $NF_HEAD {viagt 100}]
+set head [mos tx_core_head pfet $W_HEAD $L_SW $NF_HEAD {viagt 100}]
 set m1   [mos tx_core_m1   pfet $W_M1   $L_MIN $NF_M1 {gtc 0}]
-set damp [mos tx_core_damp nfet $W_DAMP $L_MIN $NF_DAMP]
+set dampp [mos tx_core_dampp nfet $W_DAMP $L_MIN $NF_DAMP]
+set dampn [mos tx_core_dampn nfet $W_DAMP $L_MIN $NF_DAMP {gtc 0}]
 set m2   [mos tx_core_m2   nfet $W_M2   $L_MIN $NF_M2 {gtc 0}]
-set foot [mos tx_core_foot nfet $W_FOOT $L_MIN $NF_FOOT {gtc 0 viagb 100}]
+set foot [mos tx_core_foot nfet $W_FOOT $L_SW $NF_FOOT {gtc 0 viagb 100}]
 set yH 0.0
 set yM1 [expr {$yH - [dict get $head gy] - [dict get $m1 gy]}]
-set yD  [expr {$yM1 - [dict get $m1 gy] - $GAP_PN - [dict get $damp gy]}]
-set yM2 [expr {$yD - [dict get $damp gy] - [dict get $m2 gy]}]
+set yDp [expr {$yM1 - [dict get $m1 gy] - $GAP_PN - [dict get $dampp gy]}]
+set yDn [expr {$yDp - [dict get $dampp gy] - [dict get $dampn gy]}]
+set yM2 [expr {$yDn - [dict get $dampn gy] - [dict get $m2 gy]}]
 set yF  [expr {$yM2 - [dict get $m2 gy] - [dict get $foot gy]}]
-foreach {d y upper} [list $head $yH 0 $m1 $yM1 0 $damp $yD 1 $m2 $yM2 1 $foot $yF 1] {
+# the damping switches take their drains from the tank plates beside them and their sources
+# from the vss plate between them
+foreach {d y upper} [list $head $yH 0 $m1 $yM1 0 $dampp $yDp 1 $dampn $yDn 0 $m2 $yM2 1 $foot $yF 1] {
     place $d 0 $y
     stripe_vias $d 0 $y $upper
 }
 set XC  [sn [expr {max([dict get $head gx], [dict get $foot gx]) + 1.3}]]
 set XM1 [sn [expr {[dict get $m1 gx] + 1.3}]]
-set XM2 [sn [expr {max([dict get $m2 gx], [dict get $damp gx]) + 1.3}]]
+set XM2 [sn [expr {max([dict get $m2 gx], [dict get $dampn gx]) + 1.3}]]
+set XMD [sn [expr {[dict get $dampp gx] + 1.3}]]
 set yTop [expr {$yH + [dict get $head gy] + $BAND}]
 set yVss [expr {$yF - [dict get $foot gy] - $BAND}]
 
@@ -249,14 +255,15 @@ set yFhigh [expr {$yF + [dict get $foot gy] - 0.4}]
 plate -$XC [expr {$yH+0.2}] $XC $yTop
 plate -$XC $yHlow $XC [expr {$yH-0.2}]
 plate -$XM1 [expr {$yM1+0.2}] $XM1 [expr {$yHlow+0.4}]
-plate -$XIN [expr {$yM1-0.2}] $XM1 [expr {$yD+0.2}]
-plate -$XM2 [expr {$yD-0.2}] $XIN [expr {$yM2+0.2}]
+plate -$XIN [expr {$yM1-0.2}] $XM1 [expr {$yDp+0.2}]
+plate -$XMD [expr {$yDp-0.2}] $XMD [expr {$yDn+0.2}]
+plate -$XM2 [expr {$yDn-0.2}] $XIN [expr {$yM2+0.2}]
 plate -$XM2 [expr {$yFhigh-0.4}] $XM2 [expr {$yM2-0.2}]
 plate -$XC [expr {$yF+0.2}] $XC $yFhigh
 plate [expr {-$XVS-1.5}] [expr {$yF-0.2}] [expr {$XVS+1.5}] $yVss
 
 # tank plates to the rails
-foreach {s xd y1 y2} [list -1 $XM1 [expr {$yD+0.2}] [expr {$yM1-0.2}] 1 $XM2 [expr {$yM2+0.2}] [expr {$yD-0.2}]] {
+foreach {s xd y1 y2} [list -1 $XM1 [expr {$yDp+0.2}] [expr {$yM1-0.2}] 1 $XM2 [expr {$yM2+0.2}] [expr {$yDn-0.2}]] {
     railvia $s $y1 $y2
     srect $s m4 $xd $y1 $XR $y2
     srect $s m5 $xd $y1 $XR $y2
@@ -272,16 +279,26 @@ set r [expr {[dict get $foot gx] - 0.4}]
 rect m1 -$r [expr {$yF - [dict get $foot gy] + 0.085}] $r $yVss
 via via1 [expr {-$r+0.1}] [expr {$yVss+0.2}] [expr {$r-0.1}] [expr {$yF - [dict get $foot gy] - 0.4}]
 
+# vss of the damping switches
+# a metal4 strip down the middle, over the pair and the footer, to the vss band
+rect m4 -1.0 $yVss 1.0 [expr {$yDp-0.2}]
+via via3 -0.9 [expr {$yDn+0.5}] 0.9 [expr {$yDp-0.5}]
+via via3 -0.9 [expr {$yVss+0.3}] 0.9 [expr {$yF-0.2-0.3}]
+
 # switch and damping gates
-# the damping gate leaves by its lower pad row, which keeps its line out from under the tank_p
-# plate.
+# the damping gates leave by the lower pad row of tank_n's switch, which keeps their line out
+# from under the tank_p plate; the upper switch's gates join it by a metal1 line beside the
+# two rings.
 set ypins {}
-foreach {d y band row port} [list $head $yH 1 1 on_b $damp $yD -1 0 damp $foot $yF 0 1 on] {
+set xk [expr {-[dict get $dampp gx] - 0.6}]
+rect m1 [expr {$xk-0.2}] [expr {[pad_y $dampn 1 $yDn]}] [expr {$xk+0.2}] [expr {[pad_y $dampp 0 $yDp]}]
+foreach {d y band row port} [list $head $yH 1 1 on_b $dampp $yDp -1 -1 {} $dampn $yDn -1 0 damp $foot $yF 0 1 on] {
     set xk [expr {-[dict get $d gx] - 0.6}]
     set x2 [expr {[finger_x $d [expr {[dict get $d nf]-1}] 0] + 0.145}]
     if {$port eq "on_b"} { set x2 [expr {-$xk + 0.2}] }
     foreach top {1 0} { strap $d $top $y [expr {$xk-0.2}] $x2 [expr {$top == $band ? 0 : 0.14}] }
     rect m1 [expr {$xk-0.2}] [expr {[pad_y $d 0 $y]-0.255}] [expr {$xk+0.2}] [expr {[pad_y $d 1 $y]+0.255}]
+    if {$row < 0} continue
     set yp [pad_y $d $row $y]
     rect m1 -$XE [expr {$yp-0.15}] $xk [expr {$yp+0.15}]
     pin $port m1 [expr {-$XE+0.2}] $yp

@@ -16,7 +16,8 @@ def mos(kind, gate, drain, source, body):
 CORE = {
     "m1": mos("p", "tank_n", "tank_p", "vtop", "vdd"),
     "m2": mos("n", "tank_p", "tank_n", "vbot", "vss"),
-    "damp": mos("n", "damp", "tank_p", "tank_n", "vss"),
+    "damp_p": mos("n", "damp", "tank_p", "vss", "vss"),
+    "damp_n": mos("n", "damp", "tank_n", "vss", "vss"),
     "header": mos("p", "on_b", "vtop", "vdd", "vdd"),
     "footer": mos("n", "on", "vbot", "vss", "vss"),
 }

@@ -116,7 +116,11 @@ def fit_lag(time, tank_envelope, output_envelope, gain, start, stop):
     candidates = np.geomspace(*LAG_RANGE, 60)
     errors = [misfit(lag) for lag in candidates]
     best = int(np.argmin(errors))
-    if best in (0, len(candidates) - 1):
+    # a lag below the floor is shorter than the record can resolve, and the floor stands for it;
+    # a best fit at the ceiling means that the output does not follow the tank
+    if best == 0:
+        return candidates[0]
+    if best == len(candidates) - 1:
         raise MeasureError(f"the match lag lies at the end of the searched range "
                            f"({candidates[best] * 1e9:.3g} ns)")
     low, high = candidates[best - 1], candidates[best + 1]

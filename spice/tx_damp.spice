@@ -1,7 +1,10 @@
 .subckt tx_damp tank_p tank_n damp vss
-* 80 um: about 30 ohm at tt, near the critical damping of the tank; widths from 28
-* to 100 um were keyed at four falling-edge phases, and 80 um gave the shortest worst decay;
-* the 400 um switch of the first cut held the coil current in a near short (l/r of about
-* 6 ns) and left a second hump in the decay
-xdamp tank_p damp tank_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* each tank node to vss, so the gate has the full supply of drive at every corner; an
+* across-tank switch with its channel at the tank level had 176 to 1677 ohm at ss_cold and
+* let turn-off add about 0.4 V to the tank difference
+* 100 um a side: keyed at 20, 28, 40, 60, 100 and 140 um, the decay shortened to 100 um
+* (4.81 ns at ss_hot) and no further; the tank then falls to vss within a quarter period and
+* is held there while data is low
+xdampp tank_p damp vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdampn tank_n damp vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 .ends tx_damp

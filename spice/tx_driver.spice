@@ -35,19 +35,19 @@ xn_onb3 on_b onb2 vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=6 ad=7.975 as=1
 xp_onb3 on_b onb2 vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=12 ad=15.95 as=18.6083 pd=113.48 ps=132.393
 
 * damp chain
-* damp must fall well before either switch conducts and rise only as they open,
-* so the pull-downs of this chain are strong and its pull-ups weak
+* damp must fall before either switch conducts, and rise as they open, so that the
+* coil's current goes to vss through the damping switches and not into the tank
 * strong pull-down for the early damp fall
 xn_damp1 damp1 data vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* weak pull-up sets the late damp rise
-xp_damp1 damp1 data vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* weak pull-down, late damp rise
-xn_damp2 damp2 damp1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* twice the nmos, for the damp rise
+xp_damp1 damp1 data vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fan-out of about 3 into the last pull-up
+xn_damp2 damp2 damp1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * strong pull-up, l=0.18 because it is off while idle
 xp_damp2 damp2 damp1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * pulls the damping gate down fast
 xn_damp3 damp damp2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* weak pull-up: damp reaches half swing 120 to 230 ps after the last switch opens; a
-* stronger one engaged the damping earlier but lengthened the decay
-xp_damp3 damp damp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* into about 0.4 pF of damping gates: damp reaches half swing 80 to 230 ps before the
+* last switch opens, at tt, ss_cold and ff_hot
+xp_damp3 damp damp2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 .ends tx_driver

@@ -208,8 +208,9 @@ def test_device_peaks_known_answer():
     assert peaks["m1"][0] == pytest.approx(2.4, abs=1e-3)
     assert peaks["m1"][1] == ("gate", "drain")
     assert peaks["m2"][0] == pytest.approx(2.4, abs=1e-3)
-    assert peaks["damp"][0] == pytest.approx(2.4, abs=1e-3)
-    assert peaks["damp"][1] == ("drain", "source")
+    # each damping switch holds its tank node's own swing to vss, 0.9 + 1.2 V, with its gate at 0 V
+    assert peaks["damp_p"][0] == pytest.approx(2.1, abs=1e-3)
+    assert peaks["damp_n"][0] == pytest.approx(2.1, abs=1e-3)
     assert peaks["header"][0] == pytest.approx(VDD, abs=1e-9)
     assert peaks["footer"][0] == pytest.approx(VDD, abs=1e-9)
 

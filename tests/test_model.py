@@ -156,6 +156,14 @@ def test_lag_fit_returns_time_constant():
         assert fit_lag(time, tank, output, 0.7, 5e-9, 25e-9) == pytest.approx(lag, rel=0.02)
 
 
+def test_lag_fit_floor_and_ceiling():
+    time = np.arange(0, 30e-9, STEP)
+    tank = logistic(time, 0.1, 1.5e9, 5e-9)
+    assert fit_lag(time, tank, 0.7 * tank, 0.7, 5e-9, 25e-9) == pytest.approx(10e-12)
+    with pytest.raises(MeasureError, match="end of the searched range"):
+        fit_lag(time, tank, first_order_lag(time, 0.7 * tank, 50e-9), 0.7, 5e-9, 25e-9)
+
+
 # model record
 
 def test_model_record_refuses_a_garbled_file(tmp_path):
