@@ -7,17 +7,17 @@ is a PMOS (M1) and an NMOS (M2) stacked through the tank coil, so one current se
 devices, and it has no bias or tail current. The same gate edges that close the switches also
 drive two small MIM kick capacitors into the tank, so the tank starts at a quarter to a third of its
 amplitude and the pair grows it to full swing within a few nanoseconds. While data is zero,
-both switches are open, an NMOS across the tank damps the stored energy, and the macro draws
-only leakage. An L-section (DC block, shunt MIM, series coil) matches tank_p into the 50 ohm
+both switches are open, two NMOS switches pull tank_p and tank_n to vss, which removes the
+stored energy and holds the tank there, and the macro draws only leakage. An L-section (DC block, shunt MIM, series coil) matches tank_p into the 50 ohm
 antenna, and a balance MIM on tank_n carries the net capacitance that the match leaves at
 tank_p. A 3-bit MIM bank across the tank sets the carrier. At power-up a cycle-count search
 (rtl/trim_search.sv) forces the carrier on, counts it through a squarer on tank_n (tx_tap) and
 sets the trim pins to the code nearest 450 MHz.
 
-The core (switches, pair, damping switch, kick capacitors and trim bank) is drawn and
+The core (switches, pair, damping switches, kick capacitors and trim bank) is drawn and
 extracted with capacitance only. The driver, the match, the tap and the two coils are
 schematics. Unless a figure says otherwise, it comes from ``signoff run`` on
-signoff/ook_tx.toml and signoff/tx_core.toml at commit 2b8023d with the extracted core, and is
+signoff/ook_tx.toml and signoff/tx_core.toml at commit ffc478f with the extracted core, and is
 a transistor figure. signoff labels the macro's rows "on the schematic" because the driver and
 the match have no layout. Figures of the real-number model are marked as such.
 
@@ -89,34 +89,34 @@ worst of the four edges.
      - ff_hot
      - Limit
    * - trim code used (carrier, MHz)
-     - 011 (450.6)
-     - 100 (450.0)
-     - 011 (448.1)
-     - 101 (452.3)
+     - 010 (447.8)
+     - 100 (451.5)
+     - 011 (449.0)
+     - 100 (451.7)
      -
    * - start-up to 90% (ns)
-     - 1.90
-     - 3.25
-     - 4.43
-     - 1.80
+     - 1.83
+     - 2.87
+     - 2.94
+     - 1.02
      - at most 9
    * - decay to -30 dB (ns)
-     - 4.25
-     - 4.52
-     - 4.68
-     - 4.19
+     - 4.24
+     - 4.81
+     - 4.64
+     - 3.97
      - at most 6
    * - output power (dBm)
-     - +5.37
-     - +3.56
-     - +3.59
-     - +6.40
+     - +5.28
+     - +3.45
+     - +3.46
+     - +6.30
      - at least -6 at ss_hot
    * - tank_p, tank_n amplitude (V)
-     - 0.92, 1.05
-     - 0.76, 0.82
-     - 0.76, 0.78
-     - 1.02, 1.31
+     - 0.91, 1.02
+     - 0.75, 0.81
+     - 0.75, 0.76
+     - 1.01, 1.29
      -
    * - PRBS7 errors at 50 and 100 Mb/s
      - 0, 0
@@ -125,78 +125,78 @@ worst of the four edges.
      - 0, 0
      - 0
    * - average power, PRBS7 at 50 Mb/s (mW)
-     - 5.15
-     - 3.20
-     - 2.83
-     - 8.26
+     - 5.29
+     - 3.36
+     - 3.04
+     - 8.33
      - at most 6 at tt
    * - idle current (uA)
      - 0.0017
-     - 0.0056
-     - 0.0001
-     - 0.34
+     - 0.0048
+     - 0.0002
+     - 0.40
      - at most 2 at ff_hot
    * - carrier at code 100 (MHz)
-     - 457.0
-     - 450.0
-     - 455.3
-     - 447.2
+     - 460.0
+     - 451.5
+     - 456.3
+     - 451.7
      -
    * - best-code error (%)
-     - 0.14
-     - 0.01
-     - 0.43
-     - 0.51
+     - 0.50
+     - 0.32
+     - 0.22
+     - 0.37
      - at most 1
    * - largest trim step (%)
-     - 1.42
-     - 1.60
-     - 1.65
-     - 1.22
+     - 1.44
+     - 1.61
+     - 1.66
+     - 1.24
      - at most 1.8
    * - settled tank difference, peak (V)
-     - 2.08
-     - 1.58
-     - 1.52
-     - 2.76
+     - 2.02
+     - 1.55
+     - 1.49
+     - 2.67
      -
    * - largest device voltage (V)
-     - 2.53
-     - 2.01
-     - 2.06
-     - 3.19
-     - at most 1.98 (missed, listed)
+     - 2.16
+     - 1.83
+     - 1.85
+     - 2.68
+     - at most 1.98 (missed at tt and ff_hot, listed)
    * - current and efficiency while on (mA, %)
-     - 5.61, 34.1
-     - 3.76, 37.3
-     - 3.24, 43.5
-     - 8.42, 26.2
+     - 5.16, 36.3
+     - 3.77, 36.2
+     - 3.28, 41.8
+     - 8.20, 26.3
      -
    * - tap start-up (ns)
-     - 2.57
-     - 2.87
-     - 5.23
+     - 4.79
+     - 7.36
+     - 9.56
      - 2.44
      - at most 1000 (own row)
    * - tap duty cycle (%)
-     - 51.0
-     - 50.2
-     - 49.1
-     - 53.7
+     - 50.8
+     - 50.0
+     - 49.0
+     - 53.4
      - 35 to 65 (own row)
    * - peak voltage on a tap squarer device (V)
      - 1.77
-     - 1.56
-     - 1.56
-     - 1.93
+     - 1.58
+     - 1.58
+     - 1.94
      - at most 1.98 (own row)
 
-Over 20 mismatch samples the start-up time lies between 1.89 and 1.90 ns at tt and between 4.41
-and 4.46 ns at ss_cold, and the decay between 4.25 and 4.29 ns at tt and between 4.67 and
-4.70 ns at ss_cold. Over 10 samples the best-code error is at most 0.19% at tt and 0.44% at
-ss_cold, and the largest step at most 1.42% at tt and 1.65% at ss_cold. The match presents
+Over 20 mismatch samples the start-up time lies between 1.82 and 1.83 ns at tt and between 2.92
+and 2.94 ns at ss_cold, and the decay between 4.23 and 4.24 ns at tt and between 4.63 and
+4.65 ns at ss_cold. Over 10 samples the best-code error is at most 0.53% at tt and 0.23% at
+ss_cold, and the largest step at most 1.44% at tt and 1.66% at ss_cold. The match presents
 115 to 125 ohm at tank_p. The drawn core alone (signoff/tx_core.toml, row core_key_fast) starts
-in 1.80 to 4.43 ns over tt, ss_cold and ff_hot. The tap draws 34 to 61 uA while it is on. Its
+in 1.02 to 2.94 ns over tt, ss_cold and ff_hot. The tap draws 33 to 62 uA while it is on. Its
 load lowers the carrier by about 0.05% (code 100 at tt, 457.2 MHz at commit 826c335 without
 the tap and 457.0 MHz with it).
 
@@ -213,7 +213,7 @@ Device voltage
 
 The 1.8 V devices are rated for 1.98 V between any two terminals. The stress bench
 (benches/stress.sp, meas/stress.py) reads gate to source, gate to drain, gate to body and drain
-to source of every core device (M1, M2, header, footer, damping switch, and each trim bit's
+to source of every core device (M1, M2, header, footer, both damping switches, and each trim bit's
 switches, bias devices and inverter) and of the driver's output stages (the last stage of the
 on, on_b and damp chains). Its record holds a 60 ns one after a long zero and eight ones after
 one zero bit each, each an eighth of a carrier period longer than the last, so the nine falling
@@ -222,20 +222,22 @@ edges leave at most 48 degrees of carrier phase between them (own row stress_pha
 record gives the current and the efficiency while a long one is settled (power into 50 ohm
 over supply power).
 
-The rating is missed at every corner and supply end. The tank difference settles at 1.52 V
-at ss_cold and at 2.76 V at ff_hot, rises beyond that on the first edge after a long zero, and
-rises by about another 0.4 V at the worst falling edge, where the coil current charges the
-tank until the damping switch closes. The circuit stays as it is, and device_voltage,
-device_voltage_supply_ends and device_voltage_ff_cold stay listed in signoff/pending. The
-causes and seven attempts are in doc/failures.rst (Device voltage beyond the rating).
+The rating holds at every corner at 1.62 V, with 1.82 to 1.86 V, and is missed at tt
+(1.80 V), at every corner at 1.98 V and at ff, 1.98 V, 0 C. The damping switches close before
+the header and footer open, so the worst falling edge no longer rises above the settled tank
+difference (doc/failures.rst, Turn-off charged the tank), and the largest figure is now set by
+the settled swing itself, which follows the self-biased stack's current from 3.3 mA at ss_cold
+to 8.8 mA at ff and 0 C. device_voltage, device_voltage_supply_ends and device_voltage_ff_cold
+stay listed in signoff/pending until that current is limited. The causes and the earlier
+attempts are in doc/failures.rst (Device voltage beyond the rating).
 
-A stack current set from a replica was tried next, in eight attempts on the schematic core with
-an ideal replica current (doc/failures.rst, Set stack current from a replica). A limit at one
-switch leaves the tank's mean level near the other rail, so tank_n still passes 1.98 V after a
-fall at ff_hot. A limit at both switches centred the mean level and came within 0.04 V of the
-rating at ff_hot, but ss_cold did not start and the carrier rose by up to 21% at ff_hot against
-none at ss_cold. None of the attempts held start-up, the channel and the rating together, so
-none was built into the macro.
+A stack current set from a replica was tried before the turn-off changed, in eight attempts on
+the schematic core with an ideal replica current (doc/failures.rst, Set stack current from a
+replica). A limit at one switch leaves the tank's mean level near the other rail, so tank_n
+still passed 1.98 V after a fall at ff_hot. A limit at both switches centred the mean level and
+came within 0.04 V of the rating at ff_hot, but ss_cold did not start and the carrier rose by
+up to 21% at ff_hot against none at ss_cold. None of the attempts held start-up, the channel
+and the rating together, so none was built into the macro.
 
 .. list-table::
    :header-rows: 1
@@ -247,65 +249,65 @@ none was built into the macro.
      - Junction forward bias (V)
      - Current, efficiency while on (mA, %)
    * - tt, 1.80 V
-     - 2.08, 2.30, 2.19, 2.53
-     - 2.53
-     - M1, gate to drain
-     - 0.36 (damping switch drain)
-     - 5.61, 34.1
+     - 2.02, 2.02, 2.02, 2.02
+     - 2.16
+     - M1, drain to source
+     - 0.36 (tank_p damping switch drain)
+     - 5.16, 36.3
    * - tt, 1.62 V
-     - 1.64, 1.80, 1.64, 1.94
-     - 2.06
+     - 1.61, 1.61, 1.61, 1.61
+     - 1.82
      - M1, drain to source
-     - 0.25 (M1 source)
-     - 3.85, 40.0
+     - 0.31 (M2 source)
+     - 3.96, 37.9
    * - tt, 1.98 V
-     - 2.60, 2.85, 2.74, 3.06
-     - 3.06
+     - 2.51, 2.53, 2.53, 2.51
+     - 2.54
      - M1, gate to drain
-     - 0.49 (damping switch drain)
-     - 7.25, 31.3
+     - 0.53 (tank_p damping switch drain)
+     - 6.76, 33.0
    * - ss_hot, 1.62 V
-     - 1.58, 1.67, 1.58, 1.99
-     - 2.01
+     - 1.55, 1.55, 1.55, 1.58
+     - 1.83
      - M1, drain to source
-     - 0.28 (bit 2 switch drain)
-     - 3.76, 37.3
+     - 0.28 (M2 source)
+     - 3.77, 36.2
    * - ss_cold, 1.62 V
-     - 1.52, 1.52, 1.52, 1.92
-     - 2.06
+     - 1.49, 1.49, 1.49, 1.51
+     - 1.85
      - M1, drain to source
-     - 0.25 (M1 source)
-     - 3.24, 43.5
+     - 0.30 (M2 source)
+     - 3.28, 41.8
    * - ss_cold, 1.98 V
-     - 2.39, 2.50, 2.51, 2.87
-     - 2.87
-     - M1, gate to drain
-     - 0.50 (damping switch drain)
-     - 6.08, 36.0
+     - 2.34, 2.34, 2.34, 2.32
+     - 2.48
+     - M1, drain to source
+     - 0.50 (tank_p damping switch drain)
+     - 6.26, 34.3
    * - ff_hot, 1.98 V
-     - 2.76, 3.03, 2.91, 3.19
-     - 3.19
+     - 2.67, 2.68, 2.68, 2.64
+     - 2.68
      - M1, gate to drain
-     - 0.46 (bit 2 switch drain)
-     - 8.42, 26.2
+     - 0.50 (tank_p damping switch drain)
+     - 8.20, 26.3
    * - ff_hot, 1.62 V
-     - 1.80, 1.98, 1.87, 2.16
-     - 2.21
-     - M2, drain to source
-     - 0.25 (M2 source)
-     - 4.55, 33.9
+     - 1.75, 1.75, 1.75, 1.76
+     - 1.86
+     - M1, drain to source
+     - 0.31 (M2 source)
+     - 4.42, 33.8
    * - ff, 1.98 V, 0 C
-     - 3.08, 3.41, 3.25, 3.43
-     - 3.43
+     - 2.97, 2.97, 2.97, 2.89
+     - 2.97
      - M1, gate to drain
-     - 0.62 (damping switch drain)
-     - 9.00, 28.7
+     - 0.65 (tank_p damping switch drain)
+     - 8.79, 28.8
 
-M1's gate to drain is the tank difference itself, and so is M2's and the damping switch's drain
-to source. At 1.62 V the largest figure comes from M1's or M2's drain to source at a falling
-edge, where vtop or vbot is pushed past its rail (M1's source forward biased by 0.25 V). The
-driver's output stages reach 1.93 V at tt and 2.12 V at ff_hot, because the kick units couple
-the tank onto on and on_b, which ring about 0.1 V beyond the rails.
+M1's gate to drain is the tank difference itself. M1's drain to source is vtop against the low
+swing of tank_p, which passes below vss by the forward bias of M2's source and the damping
+switch's drain. At 1.98 V the first rise from the held tank exceeds the settled difference by at
+most 0.02 V. The driver's output stages reach 1.92 V at tt and 2.11 V at ff_hot, because the
+kick units couple the tank onto on and on_b, which ring about 0.1 V beyond the rails.
 
 .. image:: stress.png
 
@@ -316,9 +318,9 @@ The trim search no longer changes the code under a running carrier (see Trim sea
 newly opened switch node is not pumped below ground with its bias device's gate at vdd. The
 trim bank's devices are read in the stress record at a fixed code.
 
-The carrier at code 100 falls with the supply by 95.9 MHz/V at tt (473.3 MHz at 1.62 V,
-438.8 MHz at 1.98 V) and by 69.2 MHz/V at ss_cold (455.3 and 430.4 MHz), from the channel bench
-(make crossings at commit 8529b1e for both ends at tt and 1.98 V at ss_cold, the signoff run for
+The carrier at code 100 falls with the supply by 92.2 MHz/V at tt (475.5 MHz at 1.62 V,
+442.3 MHz at 1.98 V) and by 65.3 MHz/V at ss_cold (456.3 and 432.8 MHz), from the channel bench
+(make crossings at commit ffc478f for both ends at tt and 1.98 V at ss_cold, the signoff run for
 ss_cold itself). The pair drives the tank into clamping, so the carrier follows the drive, which
 rises with the supply (doc/failures.rst, Carrier spread set by the pair's drive).
 
@@ -327,7 +329,7 @@ Crossings
 
 Outside CI, ``make crossings`` runs keying, stress and channel at the crossings that the supply,
 temperature and passive ranges allow, and idle at the hot ones (benches/crossings.toml). The
-figures below come from that target at commit 8529b1e with the extracted core. The supply
+figures below come from that target at commit ffc478f with the extracted core. The supply
 crossings that a row can reach are also rows in signoff/ook_tx.toml (key_fast_supply_ends,
 key_clean_supply_ends, channel_supply_ends, trim_step_supply_ends, device_voltage_supply_ends
 and the ff_cold rows), so CI holds them.
@@ -343,92 +345,96 @@ and the ff_cold rows), so CI holds them.
      - Largest step (%)
      - Largest device voltage (V)
    * - ss, 1.62 V, 0 C, MIM low
-     - 000 (483.1)
-     - 4.24
-     - 4.30
-     - 7.35 (missed)
-     - 1.53
-     - 2.06 (missed)
+     - 000 (484.3)
+     - 2.78
+     - 4.12
+     - 7.61 (missed)
+     - 1.54
+     - 1.85
    * - ss, 1.62 V, 85 C, MIM low
-     - 000 (476.8)
-     - 3.14
-     - 4.24
-     - 5.95 (missed)
-     - 1.48
-     - 2.04 (missed)
-   * - ff, 1.98 V, 85 C, MIM high
-     - 111 (423.9)
-     - 1.89
-     - 4.39
-     - 5.79 (missed)
-     - 1.33
-     - 3.01 (missed)
-   * - ff, 1.98 V, 0 C, MIM high
-     - 111 (414.0)
-     - 1.87
-     - 4.26
-     - 7.99 (missed)
-     - 1.30
-     - 3.28 (missed)
-   * - ff, 1.62 V, 85 C, MIM low
-     - 000 (462.1)
-     - 1.93
-     - 4.70
-     - 2.69 (missed)
-     - 1.38
-     - 2.21 (missed)
-   * - ff, 1.62 V, 85 C, MIM high
-     - 110 (450.5)
-     - 1.95
-     - 4.79
-     - 0.12
+     - 000 (478.4)
+     - 2.76
+     - 4.12
+     - 6.30 (missed)
      - 1.50
-     - 2.24 (missed)
-   * - ff, 1.62 V, 0 C, MIM low
-     - 000 (464.0)
-     - 1.91
-     - 5.29
-     - 3.12 (missed)
-     - 1.39
-     - 2.22 (missed)
-   * - ff, 1.98 V, 0 C, MIM low
-     - 111 (450.9)
-     - 1.75
-     - 4.00
-     - 0.21
-     - 1.20
-     - 3.43 (missed)
-   * - ss, 1.98 V, 0 C, MIM high
-     - 111 (448.9)
-     - 1.84
-     - 4.34
-     - 0.24
-     - 1.45
-     - 2.87 (missed)
-   * - tt, 1.62 V
-     - 000 (447.8)
-     - 3.11
-     - 4.45
-     - 0.49
-     - 1.52
-     - 2.06 (missed)
-   * - tt, 1.98 V
-     - 110 (450.1)
+     - 1.83
+   * - ff, 1.98 V, 85 C, MIM high
+     - 111 (427.9)
+     - 1.11
+     - 4.58
+     - 4.92 (missed)
+     - 1.35
+     - 2.60 (missed)
+   * - ff, 1.98 V, 0 C, MIM high
+     - 111 (418.8)
+     - 1.62
+     - 4.49
+     - 6.93 (missed)
+     - 1.32
+     - 2.81 (missed)
+   * - ff, 1.62 V, 85 C, MIM low
+     - 000 (465.1)
      - 1.81
-     - 4.15
-     - 0.03
-     - 1.33
-     - 3.06 (missed)
+     - 4.08
+     - 3.37 (missed)
+     - 1.40
+     - 1.86
+   * - ff, 1.62 V, 85 C, MIM high
+     - 101 (446.6)
+     - 1.91
+     - 4.62
+     - 0.75
+     - 1.52
+     - 1.86
+   * - ff, 1.62 V, 0 C, MIM low
+     - 000 (467.8)
+     - 1.88
+     - 3.97
+     - 3.96 (missed)
+     - 1.42
+     - 1.93
+   * - ff, 1.98 V, 0 C, MIM low
+     - 110 (451.4)
+     - 1.49
+     - 3.86
+     - 0.32
+     - 1.21
+     - 2.97 (missed)
+   * - ss, 1.98 V, 0 C, MIM high
+     - 111 (451.6)
+     - 1.74
+     - 4.52
+     - 0.35
+     - 1.46
+     - 2.48 (missed)
+   * - tt, 1.62 V
+     - 000 (449.6)
+     - 2.84
+     - 4.33
+     - 0.09
+     - 1.54
+     - 1.82
+   * - tt, 1.98 V
+     - 101 (447.9)
+     - 1.61
+     - 4.18
+     - 0.46
+     - 1.35
+     - 2.53 (missed)
 
-Idle current at the hot crossings is at most 0.34 uA. Start-up and decay hold at every
-crossing, and the device voltage misses at every one, as at the corners. The largest drain or
-source junction forward bias over the crossings is 0.62 V (ff, 1.98 V, 0 C, MIM low). The
-channel misses where the MIM corner is opposite to the transistor corner, and at ff with 1.62 V
-and MIM low. The three bits span 11.4% at ss_cold, so with the 1% window one code may spread by
-at most 1.136 over every condition. The MIM corners alone move code 100 by 1.122 (455.3 to
-510.8 MHz at ss, 1.62 V, 0 C) and by 1.093 at ff, 1.98 V, 0 C (398.7 to 435.6 MHz), and the
-supply, process and temperature move it from 430.4 MHz (ss, 1.98 V, 0 C) to 488.3 MHz (ff,
-1.62 V, 0 C), a ratio of 1.135. These misses are listed in signoff/pending.
+Idle current at the hot crossings is at most 0.40 uA. Start-up and decay hold at every
+crossing. Device voltage holds at every crossing at 1.62 V and misses at every one at 1.98 V,
+as at the corners. The largest drain or source junction forward bias over the crossings is
+0.65 V (ff, 1.98 V, 0 C, MIM low). The stress bench's nine falling edges step by an eighth of a
+450 MHz period, so at the two ff crossings with MIM high, where the carrier runs at 419 to
+428 MHz, they leave gaps of 60.4 and 66.8 degrees against the 60 of stress_phases, and the
+device voltage there is read at fewer phases than at the corners. The channel misses where the
+MIM corner is opposite to the transistor corner, and at ff with 1.62 V and MIM low. The three
+bits span 11.4% at ss_cold, so with the 1% window one code may spread by at most 1.136 over
+every condition. The MIM corners alone move code 100 by 1.123 (456.3 to 512.3 MHz at ss,
+1.62 V, 0 C) and by 1.094 at ff, 1.98 V, 0 C (403.0 to 441.0 MHz), and the supply, process and
+temperature move it from 432.8 MHz (ss, 1.98 V, 0 C) to 492.7 MHz (ff, 1.62 V, 0 C), a ratio of
+1.138. These misses are listed in signoff/pending.
 
 Drawn core
 ----------
@@ -436,16 +442,19 @@ Drawn core
 .. image:: tx_core_layout.png
 
 layout/tx_core.tcl draws the core in Magic from the PDK's device generators (``make gds``), and
-layout/plot.py draws the picture above. The cell is 114.8 by 248.0 um (28,474 um2). The header,
-M1, the damping switch, M2 and the footer form one column between the vdd and vss bands, each
-device sharing a guard-ring side and a metal2/metal3 plate with its neighbour, so the stack's
-series path is short and wide. Two mirrored tank rails (metal4 and metal5) run up both sides
+layout/plot.py draws the picture above. The cell is 114.8 by 259.6 um (29,803 um2). The header,
+M1, the two damping switches, M2 and the footer form one column between the vdd and vss bands,
+each device sharing a guard-ring side and a metal2/metal3 plate with its neighbour, so the
+stack's series path is short and wide. The damping switches share a vss plate between them,
+which a 2 um metal4 strip down the middle of the column joins to the vss band (about 1.05 ohm
+at the typical sheet, carrying up to 101 mA for a few hundred picoseconds as the tank falls to
+vss). Two mirrored tank rails (metal4 and metal5) run up both sides
 to the coil pins. The kick, fixed and trim MIM units sit in mirrored arrays below the stack,
 with dummies (both plates on vss) where an array edge would bias a unit. DRC is clean in the
-PDK's KLayout deck and in Magic's full rules, and LVS matches 59 devices and 10 ports.
+PDK's KLayout deck and in Magic's full rules, and LVS matches 60 devices and 10 ports.
 
-The extracted tank carries 165 fF (tank_p) and 261 fF (tank_n) of wiring to vss and 23 fF
-across it, which lowered the carrier about 3.5% against the schematic. The tank coil was
+The first drawn core's extracted tank carried 165 fF (tank_p) and 261 fF (tank_n) of wiring to
+vss and 23 fF across it, which lowered the carrier about 3.5% against the schematic. The tank coil was
 lowered from 39 to 36.4 nH to re-centre it.
 
 Resistance is not extracted, so the layout is held to a wiring budget worked out from the drawn
@@ -470,8 +479,8 @@ parallel.
      - 176
      - 253
    * - tank_n: rail from the coil pin, via3, plate, M2 drains
-     - 349
-     - 552
+     - 370
+     - 575
    * - vbot: M2 sources, plate, footer drains
      - 294
      - 511
@@ -479,8 +488,8 @@ parallel.
      - 44
      - 75
    * - series path, vdd pin to vss pin
-     - 1030
-     - 1681
+     - 1050
+     - 1705
 
 The series path stays well under the 2.75 ohm that cost 0.38 ns of start-up at ss_cold in the
 first cut. The diffusion contacts of the four stack devices add another 7.0 ohm (10.1 ohm at res
@@ -503,12 +512,17 @@ stands for the match, and the carrier runs at f(code) with its phase set by each
 supply current is the stack's current while the switches are closed and leakage otherwise,
 plus the driver's charge at each data edge.
 
-The kick and the growth depend on the state that a burst leaves behind. When the switches open,
-the tank's common mode falls (from 1.57 V at idle to 0.83 V at ss_hot) and recovers only
-through leakage, which no bench resolves within 20 ns. The model carries the common mode, which
-relaxes toward idle while the switches are open, and sets a0 and sigma at each edge between
-their values from idle and their values one zero bit after a burst. At ss_hot that edge grows
-at 0.79 per ns against 2.35 per ns from idle.
+The model carries the tank's common mode, which relaxes toward its idle level while the
+switches are open, and sets a0 and sigma at each edge between their values from idle and their
+values one zero bit after a burst. With the damping switches holding the tank at vss, the common
+mode is within 17 mV of vss both at idle and one zero bit after a burst, and the two fitted
+states agree within 2% (at ss_hot a0 is 284 and 285 mV and sigma 1.064 and 1.065 per ns). The
+model's decay is 1.8 to 2.5 ns against 4.0 to 4.8 ns on transistors (signoff run at commit
+ffc478f), where before the change they were within 0.2 ns. The block bench core_tank at tt
+shows the tank falling 30 dB in 1.18 ns and rf_out in 3.91 ns (make blocks at commit ffc478f),
+so the match's own ring-down now sets the decay at rf_out. The model's lag is fitted over the
+start-up, where the common-mode step of tank_p reaches rf_out, so it sits at its floor at tt and
+ff_hot and misses that ring-down. Only the start-up is compared by a row (model_agreement).
 
 The model bench (``make model``, one command bench of signoff/ook_tx.toml) makes every number
 that it uses at the corner that it runs at, with the drawn core extracted:
@@ -561,46 +575,46 @@ segments, the spectrum below 1.5 times the carrier, 0.5% of the power left out o
      - ff_hot
      - Limit
    * - start-up, model (ns)
-     - 1.97
-     - 2.96
-     - 4.74
-     - 1.95
+     - 1.53
+     - 2.19
+     - 2.72
+     - 1.23
      - at most 9 (own row)
    * - start-up, transistors (ns)
-     - 1.90
-     - 3.25
-     - 4.43
-     - 1.80
+     - 1.83
+     - 2.87
+     - 2.94
+     - 1.02
      -
    * - largest difference over the four edges (ns)
-     - 0.08
-     - 0.29
-     - 0.35
-     - 0.27
+     - 0.30
+     - 0.68
+     - 0.22
+     - 0.21
      - at most 1.5 at tt
    * - decay, model (ns)
-     - 4.11
-     - 4.38
-     - 4.51
-     - 3.95
+     - 2.30
+     - 2.48
+     - 2.40
+     - 1.77
      - at most 6 (own row)
    * - kick from idle, after one zero bit (mV)
-     - 344, 316
-     - 282, 293
-     - 193, 185
-     - 371, 361
+     - 379, 375
+     - 284, 285
+     - 303, 305
+     - 439, 439
      -
    * - growth from idle, after one zero bit (per ns)
-     - 2.55, 2.24
-     - 2.35, 0.79
-     - 0.57, 0.56
-     - 2.62, 2.68
+     - 1.29, 1.31
+     - 1.06, 1.06
+     - 0.77, 0.78
+     - 1.65, 1.65
      -
    * - A (V), tau (ns), match lag (ns)
-     - 0.97, 0.67, 0.52
-     - 0.79, 0.71, 0.38
-     - 0.76, 0.70, 0.44
-     - 1.15, 0.57, 0.58
+     - 0.96, 0.66, 0.01
+     - 0.77, 0.59, 0.19
+     - 0.75, 0.53, 0.25
+     - 1.13, 0.51, 0.01
      -
    * - PRBS15 errors at 50 Mb/s
      - 0
@@ -609,27 +623,30 @@ segments, the spectrum below 1.5 times the carrier, 0.5% of the power left out o
      - 0
      - 0
    * - 99% occupied bandwidth (MHz)
-     - 204 (336 to 540)
-     - 189 (347 to 536)
-     - 160 (368 to 528)
-     - 204 (337 to 540)
+     - 230 (336 to 566)
+     - 235 (328 to 562)
+     - 207 (334 to 541)
+     - 239 (332 to 571)
      - stretch, printed
    * - average power under PRBS15 (mW)
-     - 4.87
-     - 2.99
-     - 2.71
-     - 8.00
+     - 4.62
+     - 2.83
+     - 2.54
+     - 7.66
      -
    * - second harmonic at rf_out, core bench (dBc)
-     - -20.2
-     - -26.0
-     - -27.9
-     - -14.7
+     - -20.9
+     - -26.9
+     - -28.4
+     - -15.4
      -
 
-The model's average power under PRBS15 lies 3% to 7% below the transistors' under PRBS7,
-because it leaves out the current of the start-up and decay transients. Its f(code) runs 0.13%
-to 0.26% below the keying deck's carrier at the same code, because the core bench's switch
+The model's average power under PRBS15 lies 8% to 16% below the transistors' under PRBS7,
+because it leaves out the current of the start-up and decay transients and the charge that
+lifts the tank from vss at each rising edge. A match lag of 0.01 ns is the floor of its fit,
+where the output envelope follows the tank envelope within what the record resolves. Its
+f(code) runs below the keying deck's carrier at the same code (0.25% at code 011 at tt),
+because the core bench's switch
 gates carry no ripple, so on the model a near tie between two codes can go the other way. The
 second harmonic is not in the model, and it is left out of the bandwidth by the span above.
 
@@ -757,16 +774,16 @@ Blocks
      - Content
    * - tx_driver
      - three inverter chains from the data pin: on (four stages to 54/126 um), on_b (three
-       stages to 55/110 um) and damp (three skewed stages to 20/2 um); PMOS that are off while
+       stages to 55/110 um) and damp (three stages to 20/24 um); PMOS that are off while
        idle use L = 0.18 um
    * - tx_switch
-     - PMOS header and NMOS footer, 600 um each at L = 0.15 um
+     - PMOS header and NMOS footer, 600 um each at L = 0.18 um
    * - tx_osc
      - PMOS M1 302 um and NMOS M2 102 um at L = 0.15 um
    * - tx_kick
      - three 12.4 um MIM units from on to tank_p and three from on_b to tank_n
    * - tx_damp
-     - NMOS 80 um at L = 0.15 um across the tank
+     - two NMOS of 100 um at L = 0.15 um, one from each tank node to vss
    * - tx_trim
      - 5 fixed MIM units on tank_p and 11 on tank_n, and binary bits of 1, 2 and 4 units of
        9.7 um a side, each switched to vss by a 14 um NMOS a unit
@@ -804,14 +821,21 @@ with no tail current, and they replace fixed MIM units, so the tank capacitance 
 Start-up now depends on the kick: a review run on the schematic with the kick units returned
 to vss took 12.5 ns at ss_cold. With the kick,
 the pair could be cut to 75%, which holds the average power at tt at 5.15 mW and reduces the
-drive-dependent pull of the carrier.
+drive-dependent pull of the carrier. Since the damping switches hold the tank at vss while idle,
+M1 also lifts tank_p with its whole gate drive at each rising edge before tank_n follows
+through the coil, and the model's fitted kick is about 40% of the settled amplitude at every
+corner, so ss_cold starts in 2.9 ns instead of 4.4 ns.
 
 Tank. The coil is 36.4 nH, close to the published 34 nH, with about 3.4 pF across the tank.
 
-Decay. The published envelope filter is two series NMOS after the oscillator. An NMOS across the
-tank replaces it, so the decay is removed at its source and the match loads tank_p directly.
-It is 80 um, about 30 ohm at tt, near critical damping. A much wider switch held the coil
-current in a near short and slowed the decay.
+Decay. The published envelope filter is two series NMOS after the oscillator. Here two NMOS
+switches pull the tank nodes to vss instead, so the decay is removed at its source and the
+match loads tank_p directly. Each has the whole supply on its gate, about 8 ohm at 10 mV, and
+they close just before the header and footer open, so the coil's current leaves by them and
+does not charge the tank. A first cut with one switch across the tank closed after the
+switches opened and, with its channel at the tank level, was weak at ss_cold, and turn-off
+added about 0.4 V to the tank difference (doc/failures.rst, Turn-off charged the tank). Since
+the tank now rests at vss, the header and footer use L = 0.18 um to hold off vdd while idle.
 
 Match. The published match transforms about 726 ohm. Here it presents 115 to 125 ohm at tank_p,
 so that its own ring-down stays under 1 ns, and a balance MIM on tank_n evens the tank nodes.
@@ -819,7 +843,7 @@ so that its own ring-down stays under 1 ns, and a balance MIM on tank_n evens th
 Device rating. The published design runs its stack from 1.5 V. At SKY130's 1.62 to 1.98 V the
 self-biased stack's current follows the supply and the thresholds, and the half cycle in which
 neither device conducts swings beyond the supply, so the devices carry more than their rating
-(see Device voltage and Limitations).
+at tt, ff_hot and 1.98 V (see Device voltage and Limitations).
 
 Trim. A 3-bit bank was added, because the MIM corners, the supply and the pair's drive move the
 carrier by several percent and the carrier must stay within 1% of 450 MHz. A cycle-count search
@@ -828,18 +852,20 @@ sets it at power-up from a squarer on the tank.
 Limitations
 -----------
 
-The tank swings beyond the rating of the 1.8 V devices at every corner and supply end, from
-2.01 V at ss_hot to 3.19 V at ff_hot and 3.43 V at ff, 1.98 V, 0 C (see Device voltage). The
-device_voltage rows gate in signoff/ook_tx.toml and are listed in signoff/pending, so the macro
-is not fit for a release until the stack current is set by a reference at both switches,
-with the tank's mean level centred, and the turn-off no longer dumps the coil current into the
-tank. The tank nodes also differ by 29% in amplitude at
-ff_hot. The channel misses at the crossings
-listed above.
+The tank swings beyond the rating of the 1.8 V devices at tt (2.16 V), ff_hot (2.68 V), every
+corner at 1.98 V (up to 2.68 V) and ff at 1.98 V and 0 C (2.97 V). The rating holds at every
+corner at 1.62 V and at ss_hot and ss_cold (see Device voltage). The device_voltage rows gate in
+signoff/ook_tx.toml and are listed in signoff/pending, so the macro is not fit for a release
+until the stack current is set by a reference that holds the settled tank difference under
+about 1.9 V. The first rise from the tank held at vss pulls tank_p below vss in the first
+carrier cycle, so M1's drain to source at tt reads 2.16 V against a settled 2.02 V, and a limit
+on the settled swing alone has to leave room for it. The tank nodes also differ by 28% in
+amplitude at ff_hot. The channel misses at the crossings listed above. Two planted start-up
+faults of the driver are no longer caught, because the start from the held tank is robust to
+slow switch edges, and the model's decay no longer follows the transistors'.
 
 The model starts every burst from one of two fitted states, from idle or one zero bit after a
-burst, and interpolates between them by the tank's common mode, whose recovery is too slow to
-resolve in the block benches. Its carrier carries no harmonics and no phase noise. No phase
+burst, and interpolates between them by the tank's common mode. Its carrier carries no harmonics and no phase noise. No phase
 noise figure is quoted. The trim search has been simulated only at RTL and through the stock
 flow's static timing, not on the routed netlist, and calibration has been run only on the
 model.

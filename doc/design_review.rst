@@ -10,8 +10,8 @@ loads. The first cut was then reviewed (findings 11 to 17), the start-up fix cha
 architecture and had a review of its own (findings 18 to 24), and the core was drawn. The
 real-number model, the trim search and the carrier tap had a review of their own (findings 25
 to 34), and so did the reading of the device voltages (findings 35 to 40) and the set stack
-current (findings 41 to 48). The later tables name the runs that close their findings, most of them on the
-extracted core.
+current (findings 41 to 48). The turn-off was then changed and reviewed (findings 49 to 54).
+The later tables name the runs that close their findings, most of them on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -625,23 +625,111 @@ the diode precharge; a turn-off excess on the difference of 0.25 to 0.30 V; and 
 near +3 dBm. Attempts 5 to 8 of doc/failures.rst were run after the review, and none of the
 attempts was built into the macro.
 
+Review of the turn-off
+----------------------
+
+The damping switches were then moved from across the tank to each tank node against vss, closed
+ahead of the switches, with the header and footer at L = 0.18 um (commit ffc478f). One reviewer
+who had no part in the change got only the specification, this document, doc/failures.rst and a
+description of the change with its extracted figures, and ran stress, keying, idle, stream,
+stream100, channel, driver_delay, damp_ron, switch_ron and stack_gm on the schematic at the
+corners, stress on the extracted core at tt, and the planted keying fault at ss_cold. It did not
+run the channel and trim rows over mismatch, the tap, the model or a supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 49
+     - The first carrier cycle from the held tank pulls tank_p to -0.36 V with vtop at 1.80 V,
+       so M1's drain to source reads 2.16 V at tt against 2.02 V settled, and 1.96 V at ff,
+       1.62 V, 0 C against 1.84 V. Every burst repeats it. A limit on the settled tank
+       difference alone leaves it.
+     - margin
+     - Open. The set-current circuit must hold the first cycle as well, for example by
+       holding the idle tank near its on-level common mode instead of vss.
+     - device_voltage, device_voltage_supply_ends
+     - 2.16 V at tt (signoff run at commit ffc478f)
+   * - 50
+     - Junction forward bias now peaks at every rising edge and grew by 0.01 to 0.05 V (0.36 V
+       at tt, 0.50 V at ff_hot, 0.65 V at ff, 1.98 V, 0 C). Open trim switch nodes follow
+       tank_p to -0.57 V at ff, 0 C.
+     - margin
+     - Open, with finding 49.
+     - junction_forward (stretch)
+     - 0.28 to 0.50 V at the corners (signoff run at commit ffc478f)
+   * - 51
+     - The switches at L = 0.18 um carry 20% more gate load, and the on to on_b skew grew to
+       105 ps at ss_cold against the 50 ps of finding 20. The shoot-through it allows is at
+       most 0.95 pC per falling edge.
+     - margin
+     - Open. Scaling the on_b chain's last two stages by 1.2 did not move the skew
+       (104 ps at ss_cold), because the on_b chain's delay to the header's threshold is the
+       slow one. The driver needs a retune against the new loads.
+     - driver_delay (make blocks)
+     - 104 ps at ss_cold, 52 ps at tt
+   * - 52
+     - The header reads 8.14 ohm at ss_cold and 1 mA at L = 0.18 um, over the 8 ohm budget of
+       finding 2 before wiring.
+     - margin
+     - None yet. The budget came from start-up at ss_cold, which now takes 2.94 ns against
+       9 ns. Widening the header to 720 um would restore it at the cost of gate load.
+     - switch_ron (make blocks), key_fast
+     - 8.14 ohm at ss_cold
+   * - 53
+     - fault_circuit_keying is not caught any more (6.47 ns at ss_cold with its patch), and
+       with fault_circuit_model the specification's model-moving circuit fault is open.
+     - fails faults
+     - Both stay planted and listed in signoff/pending. fault_circuit_damp guards the new
+       turn-off. A slip in the damp fall path (the last pull-down at a tenth of its width)
+       was tried on the schematic and gave 3.12 ns at ss_cold, so it does not serve either.
+     - faults
+     - 6.48 ns (signoff run at commit ffc478f)
+   * - 54
+     - The vss return of the damping switches, a 2.0 by 44.5 um metal4 strip, is not in the
+       wiring budget. It measures about 1.05 ohm and carries 55 to 101 mA for a few hundred
+       picoseconds at a falling edge, about 0.1 V of drop.
+     - minor
+     - Open. Widen the strip or add metal5 over it at the next redraw.
+     - layout/rbudget.py
+     - 1.05 ohm (typical sheet)
+
+Checked and found sound by that review: start-up of 1.02 to 2.94 ns at every corner and supply
+end and 1.48 ns at ff, 0 C, and 2.92 to 2.95 ns over 20 mismatch samples at ss_cold; the first
+rise above the settled difference only at 1.98 V and by at most 0.02 V; M1's source to gate at
+most 1.89 V as the header closes; the decay over the nine stress phases at most 4.86 ns on the
+schematic; shoot-through under 2 pJ a bit; the lift of the tank's common mode from vss of about
+17 pC a pulse, about 0.4 mW at 50 Mb/s; no bit errors at 50 and 100 Mb/s at tt, ss_cold and
+ff_hot; idle current of 0.40 uA at ff_hot with every trim node at 0 V; the damping switches at
+7.6 to 12.6 ohm, at half swing 47 to 123 ps before the first switch conducts and 122 to 221 ps
+before the last one opens; DRC and LVS of the redrawn core; and fault_circuit_damp caught with
+key_clean at 6.42 ns at ss_hot and 6.54 ns at ss_cold on the schematic.
+
 Open
 ----
 
-The tank swings beyond the rating of the 1.8 V devices at every corner and supply end
-(findings 13, 35 to 40 and 41 to 48, doc/failures.rst). The device_voltage rows gate in
-signoff/ook_tx.toml and stay listed in signoff/pending with their figures. The set-current
-attempts point to a limit at both switches, each bypass precharged to its operating level and a
-current law that keeps the carrier spread inside the trim span, and that circuit gets the same
-review before it is built.
+The tank swings beyond the rating of the 1.8 V devices at tt, ff_hot, 1.98 V and ff at 0 C
+(findings 13, 35 to 49, doc/failures.rst). The device_voltage rows gate in signoff/ook_tx.toml
+and stay listed in signoff/pending with their figures. With the turn-off fixed, no falling edge
+rises above the settled difference, so the settled difference may reach about 1.9 V, and the
+next circuit must set the stack current near 4.4 mA at tt, ff and 1.98 V, leave ss_cold at
+1.62 V unlimited, keep the carrier spread inside the trim span, and hold the first cycle from the
+held tank (finding 49). That circuit gets the same review before it is built. Findings 50 to 54
+are open.
 
 Block benches
 -------------
 
-``make blocks`` at commit 826c335, on the schematics of the blocks.
+``make blocks`` at commit ffc478f, on the schematics of the blocks.
 
 stack_gm, switch_ron, damp_ron and driver_idle simulate their blocks' schematics. driver_delay
-loads the driver with the switches, the pair, the damping switch, the kick units and the tank
+loads the driver with the switches, the pair, both damping switches, the kick units and the tank
 MIM as schematics, and core_tank runs the extracted tx_core from tx_driver with the coils and
 the match.
 
@@ -654,49 +742,53 @@ the match.
      - ss_cold
    * - stack_gm
      - stack current at the self-biased point (mA)
-     - 3.47
-     - 0.46
+     - 3.40
+     - 0.45
    * - stack_gm
      - gm_n + gm_p (mS)
-     - 48.8
-     - 14.1
+     - 47.6
+     - 13.9
    * - switch_ron
      - header, footer on-resistance at 1 mA (ohm)
-     - 5.41, 1.26
-     - 6.85, 1.40
+     - 6.43, 1.46
+     - 8.14, 1.58
    * - damp_ron
-     - damping switch at the stack's DC level (ohm)
-     - 30.0
-     - 176
+     - each damping switch at 10 mV (ohm)
+     - 7.61
+     - 8.47
    * - damp_ron
-     - damping switch at the settled tank level (ohm)
-     - 57.6
-     - 1677
+     - each damping switch at 0.2 V (ohm)
+     - 8.84
+     - 10.2
    * - driver_delay
      - worst data to switch gate delay (ns)
-     - 0.320
-     - 0.433
+     - 0.328
+     - 0.483
    * - driver_delay
      - skew of on to on_b (ps)
-     - 23.0
-     - 26.1
+     - 48.6
+     - 105
    * - driver_delay
      - damp falls ahead of the first switch conducting (ps)
-     - 142
-     - 211
+     - 73.9
+     - 123
    * - driver_delay
-     - damp rises after the last switch opens (ps)
-     - 153
-     - 231
+     - damp rises ahead of the last switch opening (ps)
+     - 149
+     - 221
    * - driver_idle
      - driver, switch leakage (uA)
-     - 0.00007, 0.00004
-     - 0.00002, 0.000006
+     - 0.00007, 0.00007
+     - 0.00002, 0.000005
    * - core_tank
      - switch edge to 90% at tank_p (ns)
-     - 0.58
-     - 3.46
+     - 1.17
+     - 1.36
+   * - core_tank
+     - tank, rf_out 30 dB down after the switches open (ns)
+     - 1.18, 3.91
+     - 2.10, 3.89
    * - core_tank
      - carrier span over the codes (%)
-     - 9.7
-     - 11.3
+     - 9.85
+     - 11.4

@@ -416,3 +416,47 @@ The stress bench adds eleven extracted runs of about 90 s each, and CI on a clea
 the final two minutes, and the drawn core's sign-off ran before the macro's. That row now comes
 first among the own rows and the two sign-off runs go side by side, which gave 28 min 52 s at
 commit cbbc710.
+
+Turn-off charged the tank
+-------------------------
+The damping switch across the tank closed 120 to 230 ps after the last switch opened. In that
+window the coil's current charged the tank, and the tank difference rose 0.35 to 0.48 V above
+its settled value at the worst falling-edge phase. At ss_cold the switch could not have helped
+earlier either, because its channel sat at the tank level with 1.62 V on the gate (176 to
+1677 ohm). Each tank node now has its own nfet to vss with the whole supply on its gate, and
+damp rises 80 to 230 ps before the last switch opens, so the coil's current leaves by the two
+switches and the tank falls to vss within a quarter period. On the schematic core (signoff
+sim stress and keying on the working tree before commit ffc478f) the earlier damp took the
+worst fall at ff_hot from 3.13 to 2.68 V with 40 um switches, below the settled 2.76 V, and
+with 100 um switches the largest device voltage at ss_hot and ss_cold fell from 2.01 and
+2.06 V to 1.82 and 1.84 V. Keyed at 20, 28,
+40, 60, 100 and 140 um a side, the worst decay at ss_hot was 5.94, 5.60, 5.36, 5.11, 4.81 and
+4.70 ns, so the switches are 100 um. The tank now starts every burst from vss, and M1 lifts
+tank_p with its whole gate drive before tank_n follows through the coil, which starts the
+carrier at ss_cold in 2.9 ns instead of 4.4 ns.
+
+Header leakage with the tank held at vss
+----------------------------------------
+With the tank held at vss, M1's gate is at 0 V while idle and M1 conducts, so the header alone
+holds off vdd. At L = 0.15 um it leaked 9.6 uA at ff_hot against the 2 uA limit (signoff run
+of the faults' clean pass at the first cut of the change). Header and footer are now drawn at
+L = 0.18 um, which keeps their gate areas equal, and idle current at ff_hot is 0.40 uA.
+
+Match lag below the fit's floor
+-------------------------------
+With the tank starting from vss, the common-mode step of tank_p reaches rf_out through the
+match, and the output envelope rises with the tank envelope or slightly ahead of it. The model
+bench fits the match lag over 10 ps to 5 ns and refused the fit at tt and ff_hot because the
+best lag lay at 10 ps. A best fit at the floor now stands for a lag below what the record
+resolves, and a best fit at the ceiling, where the output does not follow the tank, is still
+refused.
+
+Start-up faults outrun by the held tank
+---------------------------------------
+The two planted driver slips (the last on_b pull-down at 5.5 um for 55 um, and the last on
+pull-up at 12.6 um for 126 um) slowed start-up at ss_cold beyond 9 ns while the kick units
+started the tank. With the tank held at vss, M1's own step starts the carrier, and at ss_cold
+the slips give 6.48 ns on transistors (on_b) and 2.95 ns on transistors and 2.56 ns on the
+model (on), in the signoff run at commit ffc478f. Both stay planted and listed
+in signoff/pending as misses. A slip in the new turn-off, the last damp pull-up at L = 1.5 um
+for 0.15 um, delays the damping switches and is caught by key_clean.

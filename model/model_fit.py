@@ -116,8 +116,8 @@ def fit_lag(time, tank_envelope, output_envelope, gain, start, stop):
     candidates = np.geomspace(*LAG_RANGE, 60)
     errors = [misfit(lag) for lag in candidates]
     best = int(np.argmin(errors))
-    # a lag below the floor is shorter than the record can resolve, and the floor stands for it;
-    # a best fit at the ceiling means that the output does not follow the tank
+    # a best fit at the floor is a lag shorter than the record resolves, and the floor stands
+    # for it, while one at the ceiling means that the output does not follow the tank
     if best == 0:
         return candidates[0]
     if best == len(candidates) - 1:
