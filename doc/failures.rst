@@ -424,8 +424,9 @@ window the coil's current charged the tank, and the tank difference rose 0.35 to
 its settled value at the worst falling-edge phase. At ss_cold the switch could not have helped
 earlier either, because its channel sat at the tank level with 1.62 V on the gate (176 to
 1677 ohm). Each tank node now has its own nfet to vss with the whole supply on its gate, and
-damp rises 80 to 230 ps before the last switch opens, so the coil's current leaves by the two
-switches and the tank falls to vss within a quarter period. On the schematic core (signoff
+damp rises 117 to 221 ps before the last switch opens (driver_delay at tt, ss_cold and ff_hot,
+commit ffc478f), so the coil's current leaves by the two switches and the tank falls to vss
+within a quarter period. On the schematic core (signoff
 sim stress and keying on the working tree before commit ffc478f) the earlier damp took the
 worst fall at ff_hot from 3.13 to 2.68 V with 40 um switches, below the settled 2.76 V, and
 with 100 um switches the largest device voltage at ss_hot and ss_cold fell from 2.01 and
@@ -460,3 +461,12 @@ the slips give 6.48 ns on transistors (on_b) and 2.95 ns on transistors and 2.56
 model (on), in the signoff run at commit ffc478f. Both stay planted and listed
 in signoff/pending as misses. A slip in the new turn-off, the last damp pull-up at L = 1.5 um
 for 0.15 um, delays the damping switches and is caught by key_clean.
+
+Switch gate skew after the longer switches
+------------------------------------------
+At L = 0.18 um the header and footer carry 20% more gate load, and the skew between on and on_b
+grew from 26 to 105 ps at ss_cold (driver_delay, commit ffc478f) against the 50 ps budget of
+the design review. Scaling the on_b chain's last two stages by 1.2 left it at 104 ps. The on_b
+rise stayed at 0.48 ns and its fall slowed from 0.43 to 0.46 ns, so the larger stages loaded
+the chain as much as they sped it. The change was not kept, and the skew stays open as finding
+51 of doc/design_review.rst.

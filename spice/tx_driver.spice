@@ -47,7 +47,7 @@ xn_damp2 damp2 damp1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=
 xp_damp2 damp2 damp1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * pulls the damping gate down fast
 xn_damp3 damp damp2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* into about 0.4 pF of damping gates: damp reaches half swing 80 to 230 ps before the
+* into about 0.4 pF of damping gates: damp reaches half swing 117 to 221 ps before the
 * last switch opens, at tt, ss_cold and ff_hot
 xp_damp3 damp damp2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 .ends tx_driver
