@@ -239,6 +239,19 @@ came within 0.04 V of the rating at ff_hot, but ss_cold did not start and the ca
 up to 21% at ff_hot against none at ss_cold. None of the attempts held start-up, the channel
 and the rating together, so none was built into the macro.
 
+Three more attempts followed the turn-off, with the kick units tied to vss (doc/failures.rst,
+Set stack current with the tank held at vss). A series pfet between vdd and the header, its gate
+held by kit devices at vdd less a pfet and an nfet threshold, limited ff_hot to a settled
+difference of 1.61 V and left ss_cold nearly free, and came nearest with 2.04 V at tt and 2.09 V
+at ff_hot on the schematic core. Its review showed that with the series pfet saturated and its
+drain bypassed, the settled swing at ff_hot fits between the channel and the rating, but three
+things still hold the rows. Edge events keep every 1.98 V condition at 2.05 to 2.11 V at any
+settled swing: tank_p's damping switch after a fall, the closed trim switches at a fall and the
+header as on_b falls at ff. The channel needs the limit to bind at ss_cold with 1.98 V as well,
+and the reference's drive rose toward cold twice as fast as the swing allows. The window is
+worked in doc/design_review.rst (Window of the set stack current), and the self-biased stack is
+kept.
+
 .. list-table::
    :header-rows: 1
 
@@ -818,13 +831,14 @@ SKY130's slow corner the supply edge gives the tank only 3 to 5% of its amplitud
 grows at about 0.35 per ns, so the carrier took 10.5 ns at the code that the part uses there.
 The kick capacitors step the tank to about a quarter of its amplitude from the same gate edges,
 with no tail current, and they replace fixed MIM units, so the tank capacitance is unchanged.
-Start-up now depends on the kick: a review run on the schematic with the kick units returned
-to vss took 12.5 ns at ss_cold. With the kick,
-the pair could be cut to 75%, which holds the average power at tt at 5.15 mW and reduces the
-drive-dependent pull of the carrier. Since the damping switches hold the tank at vss while idle,
-M1 also lifts tank_p with its whole gate drive at each rising edge before tank_n follows
-through the coil, and the model's fitted kick is about 40% of the settled amplitude at every
-corner, so ss_cold starts in 2.9 ns instead of 4.4 ns.
+Start-up depended on the kick while the tank rested at its own level: a review run on the
+schematic with the kick units returned to vss took 12.5 ns at ss_cold. With the tank held at
+vss, the same change gives 3.25 ns there (keying on the schematic, doc/failures.rst, Set stack
+current with the tank held at vss). With the kick, the pair could be cut to 75%, which holds the
+average power at tt at 5.15 mW and reduces the drive-dependent pull of the carrier. Since the
+damping switches hold the tank at vss while idle, M1 also lifts tank_p with its whole gate drive
+at each rising edge before tank_n follows through the coil, and the model's fitted kick is about
+40% of the settled amplitude at every corner, so ss_cold starts in 2.9 ns instead of 4.4 ns.
 
 Tank. The coil is 36.4 nH, close to the published 34 nH, with about 3.4 pF across the tank.
 
@@ -855,14 +869,15 @@ Limitations
 The tank swings beyond the rating of the 1.8 V devices at tt (2.16 V), ff_hot (2.68 V), every
 corner at 1.98 V (up to 2.68 V) and ff at 1.98 V and 0 C (2.97 V). The rating holds at every
 corner at 1.62 V and at ss_hot and ss_cold (see Device voltage). The device_voltage rows gate in
-signoff/ook_tx.toml and are listed in signoff/pending, so the macro is not fit for a release
-until the stack current is set by a reference that holds the settled tank difference under
-about 1.9 V. The first rise from the tank held at vss pulls tank_p below vss in the first
-carrier cycle, so M1's drain to source at tt reads 2.16 V against a settled 2.02 V, and a limit
-on the settled swing alone has to leave room for it. The tank nodes also differ by 28% in
-amplitude at ff_hot. The channel misses at the crossings listed above. Two planted start-up
-faults of the driver are no longer caught, because the start from the held tank is robust to
-slow switch edges, and the model's decay no longer follows the transistors'.
+signoff/ook_tx.toml and are listed in signoff/pending, so the macro is not fit for a release. A
+stack current set from kit devices can hold the settled swing, but not the edge events at 1.98
+V, the channel at the 1.98 V end of ss_cold or ff at 0 C (see Device voltage). The first rise
+from the tank held at vss pulls tank_p below vss in the first carrier cycle, so M1's drain to
+source at tt reads 2.16 V against a settled 2.02 V, and a limit on the settled swing alone has
+to leave room for it. The tank nodes also differ by 28% in amplitude at ff_hot. The channel
+misses at the crossings listed above. Two planted start-up faults of the driver are no longer
+caught, because the start from the held tank is robust to slow switch edges, and the model's
+decay no longer follows the transistors'.
 
 The model starts every burst from one of two fitted states, from idle or one zero bit after a
 burst, and interpolates between them by the tank's common mode. Its carrier carries no harmonics and no phase noise. No phase

@@ -711,17 +711,170 @@ ff_hot; idle current of 0.40 uA at ff_hot with every trim node at 0 V; the dampi
 before the last one opens; DRC and LVS of the redrawn core; and fault_circuit_damp caught with
 key_clean at 6.42 ns at ss_hot and 6.54 ns at ss_cold on the schematic.
 
+Window of the set stack current
+-------------------------------
+
+The settled tank difference is the figure that a set stack current moves, and each row bounds it
+from one side. The bounds below come from the three attempts of doc/failures.rst (Set stack
+current with the tank held at vss), which ran stress, keying and channel at every corner on the
+schematic core with the turn-off of commit 5d2f332 and the kick units tied to vss, and from the
+runs of the review that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 12 30
+
+   * - Condition
+     - Bound, and why
+     - Bound
+     - Figures (V, MHz)
+   * - ff_hot, 1.98 V
+     - Rating, settled. M1's drain to source is vtop less tank_p's low. With 1.25 pF on the
+       series device's drain vtop comes within 0.003 V of vdd, and tank_p's low must stay at or
+       above vss. With 28 pF and a 900 um series device in saturation, vtop stays 0.30 V below
+       vdd, and the tank difference itself is the bound.
+     - at most about 1.95 V settled
+     - attempt 3: 1.91, M1 2.18; 900 um and 28 pF: 1.78, M1 1.72
+   * - every corner, 1.98 V
+     - Rating, at the edges. tank_p's damping switch just after a fall (tank_p at -0.08 to
+       -0.14 V), the closed trim switches at a fall (sw0p at -0.08 to -0.10 V) and, at ff, the
+       header at each rising edge (the idle vtop pulled to -0.09 V as on_b falls). No stack
+       current moves these.
+     - none from the current
+     - 2.05 to 2.11 at every settled difference down to 1.20; 2.14 in the kept circuit
+   * - ff_hot, 1.98 V
+     - Channel. Code 000 must stay within 1.142 of ss_cold's 444.9 MHz, the bank's 1.120 span
+       there with the 1% window. With vtop held the carrier rises 21 to 33 MHz per volt less
+       swing.
+     - at least about 1.3 V settled
+     - 494.1 at 1.78, 504.6 at 1.46, 510.2 at 1.20
+   * - ss_cold, 1.98 V
+     - Channel at the supply end. Code 000 falls to 429.2 to 433.3 MHz with a span of 1.107,
+       because the limit barely binds there, so the corners spread by 1.140 to 1.170 against
+       1.128 to 1.130.
+     - the limit must bind here too
+     - attempt 3: 502.2 / 429.2; 900 um and 28 pF: 494.1 / 433.3
+   * - ff, 1.98 V, 0 C
+     - Rating, settled. The reference of attempts 2 and 3 stacks a pfet and an nfet threshold
+       against the series device's one, so its drive rises 3.4 mV/K toward cold, twice the
+       1.7 mV/K that would hold the swing.
+     - as ff_hot
+     - 2.26, 2.45; 900 um and 28 pF: 2.39
+   * - tt, 1.8 V
+     - Rating at some falls, while vtop sits near vdd and the limit barely binds.
+     - none from the current
+     - 2.04 to 2.11; 900 um and 28 pF: 2.07
+   * - ss_hot and ss_cold, 1.62 V
+     - Start-up within 9 ns and reach. The limit must not bind hard here.
+     - none
+     - start-up 7.3 to 13.5 ns in attempts 2 and 3; 6.5 and 7.2 ns with 900 um and 28 pF
+
+Once vtop is held below vdd, a set current can hold the settled difference at ff_hot between the
+channel's 1.3 V and the rating's 1.95 V, and the five mismatch samples of attempt 3 spread the
+settled difference with a sigma of 20 mV. The rows stay out of reach for three other reasons.
+The edge events hold every 1.98 V condition at 2.05 to 2.11 V at any settled difference and are
+present in the kept circuit as well, so they need changes to the damping level or timing, the
+trim switch nodes and the idle vtop, none of which a stack current makes. The channel needs the
+limit to bind at ss_cold with 1.98 V, where the self-biased stack still pulls the carrier down.
+And the two-diode reference moves the limit 0.54 V between ff_hot and ff at 0 C, where a
+reference whose drive follows one threshold might match, though none was built. The circuit of
+commit 5d2f332 is kept, and the edge events are finding 57.
+
+Review of the set-current window
+--------------------------------
+
+One reviewer who had no part in the attempts got only the specification, this document,
+doc/failures.rst, a proposal to keep the circuit with the window arithmetic as first written,
+and the attempt netlists. It ran stress, keying, channel and idle on the schematic core with
+attempts 2 and 3, with attempt 3 and 10 or 28 pF on the series device's drain, and with that
+device at 900, 600 and 400 um, plus probe decks at a fixed source-to-gate voltage. It did not
+run the extracted core, attempt 1, attempt 3 at ss_hot, stream, the model, the crossings or
+the faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, figure
+   * - 55
+     - The bound of about 1.6 V at ff_hot was taken from attempt 3, whose 1.25 pF rides 0.5 V of
+       carrier ripple while the series device runs in triode. With 28 pF and a 900 um series
+       device vtop stays at least 0.30 V below vdd, and M1 reads 1.72 V at 1.78 V settled.
+     - major
+     - The window above takes the tank difference as the settled bound.
+     - stress at ff_hot, 900 um and 28 pF: M1 drain to source 1.72 V
+   * - 56
+     - The 60 MHz per volt came from attempts 2 and 3, and includes the ripple on vtop. With
+       vtop held the carrier rises 21 to 33 MHz per volt, which moves the channel bound at
+       ff_hot to about 1.3 V.
+     - major
+     - The window above uses the held-vtop figures.
+     - channel and stress at ff_hot, 900, 600 and 400 um: 494.1, 504.6, 510.2 MHz
+   * - 57
+     - Edge events hold every 1.98 V condition at 2.05 to 2.11 V whatever the settled
+       difference. They are tank_p's damping switch after a fall, the closed trim switches at a
+       fall and the header at ff as on_b falls. The kept circuit shows them too (2.14 V,
+       damp_p, and 2.08 V, header, at ff_hot on the schematic).
+     - major
+     - Open. A later circuit needs its own change for each event, because no stack current
+       moves them.
+     - stress at ff_hot with 400 and 600 um: 2.071 V at 1.20 and 1.46 V settled
+   * - 58
+     - The channel arithmetic left out ss_cold at 1.98 V (channel_supply_ends), where code 000
+       sits at 429.2 MHz in attempt 3 with a span of 1.107. Attempt 3 spreads by 1.170 against
+       1.130, and no re-centring meets both ends, so the record that it would still fit was
+       wrong.
+     - major
+     - Corrected in doc/failures.rst, and the window above carries the supply end.
+     - channel at ss_cold: 429.15 MHz at 1.98 V
+   * - 59
+     - The spread of 0.54 V between ff_hot and ff at 0 C comes from the reference of attempt 3,
+       whose gate falls from 1.146 to 0.855 V, so the series device's drive rises 3.4 mV/K
+       toward cold. With that drive set by a probe source, ff at 0 C matches ff_hot with a
+       drive that rises about 1.7 mV/K, one threshold's worth.
+     - minor
+     - The claim is limited to the two-diode reference. No real reference with that slope
+       was built.
+     - probe decks at ff at 0 C: 1.58 to 2.27 V settled at 0.95 to 1.05 V of drive
+   * - 60
+     - The mismatch sigma of 31 mV was that of the device peak, which includes which falling
+       edge wins. The settled difference spreads with a sigma of 20 mV (1.879 to 1.932 V).
+     - minor
+     - The window quotes the settled sigma.
+     - stress at ff_hot over five samples
+   * - 61
+     - The lift of vtop at a fall happens at some carrier phases and only while vtop sits near
+       vdd. With vtop held at ff_hot no fall lifts it, but tt, where the limit barely binds,
+       still reads 2.07 V.
+     - minor
+     - Reworded in doc/failures.rst and above.
+     - stress at tt and ff_hot, 900 um and 28 pF
+   * - 62
+     - The window gave 7.3 ns of start-up at ss_cold for attempt 2, which its record lacked.
+     - minor
+     - Added to doc/failures.rst.
+     - keying at ss_cold: 7.32 ns
+
+Checked and found sound by that review: the figures of attempts 2 and 3 at tt, ss_cold, ff_hot
+and ff at 0 C, the five mismatch samples, the ratio of 1.142, start-up of 3.25 ns at ss_cold
+with the kick units tied to vss and a carrier moved by -0.37% by that change, idle current of
+1.23 uA at ff_hot with the reference of attempt 3, the series device within its rating, and
+the MIM corner's own spread of 1.119, so a tank whose carrier depends less on the swing would
+not widen the channel window by itself.
+
 Open
 ----
 
 The tank swings beyond the rating of the 1.8 V devices at tt, ff_hot, 1.98 V and ff at 0 C
 (findings 13, 35 to 49, doc/failures.rst). The device_voltage rows gate in signoff/ook_tx.toml
-and stay listed in signoff/pending with their figures. With the turn-off fixed, no falling edge
-rises above the settled difference, so the settled difference may reach about 1.9 V, and the
-next circuit must set the stack current near 4.4 mA at tt, ff and 1.98 V, leave ss_cold at
-1.62 V unlimited, keep the carrier spread inside the trim span, and hold the first cycle from the
-held tank (finding 49). That circuit gets the same review before it is built. Findings 50 to 54
-are open.
+and stay listed in signoff/pending with their figures. Three attempts at a set stack current
+with the tank held at vss showed that edge events at 1.98 V, the channel at the 1.98 V end of
+ss_cold and the reference's temperature keep them out of reach (Window of the set stack
+current). Findings 50 to 54, 57 and 59 are open.
 
 Block benches
 -------------

@@ -470,3 +470,68 @@ the design review. Scaling the on_b chain's last two stages by 1.2 left it at 10
 rise stayed at 0.48 ns and its fall slowed from 0.43 to 0.46 ns, so the larger stages loaded
 the chain as much as they sped it. The change was not kept, and the skew stays open as finding
 51 of doc/design_review.rst.
+
+Set stack current with the tank held at vss
+-------------------------------------------
+With the turn-off fixed, the stack current was set again, in three attempts on a copy of commit
+5d2f332 with the change applied and not committed, on the schematic core at the trimmed code of
+each corner. In every attempt the six kick units were tied to vss instead of on and on_b, which
+keeps the tank load and takes the tank's ripple off the switch gates. With the tank held at vss
+the kick is no longer needed, because that change alone gave start-up of 3.25 ns at ss_cold,
+1.83 ns at tt and 1.01 ns at ff_hot (``signoff sim`` keying), against 12.5 ns without the kick
+before the tank was held.
+
+1. The header's on-level from a current replica. The last on_b pull-down was sourced from a rail
+   at the gate voltage of a diode-connected pfet of a fortieth of the header's width, fed a
+   fortieth of a clip current by an ideal source through an ideal unity buffer, and the footer
+   stayed rail to rail. A probe deck (a 60 ns one, one zero bit and a 20 ns one at code 100,
+   start-up read on the tank difference) gave, at a 12 mA clip, a settled difference of 1.84 V
+   at ff_hot and 1.66 V at tt and start-up of 5.4 and 5.9 ns, but 9.3 ns at ss_cold, where the
+   rail left the header 1.23 V of gate drive. With header and footer at 1200 um, ss_cold took
+   7.5 ns at 12 mA and 6.2 ns at 16 mA, where ff_hot already settled at 2.08 V. A clip of 20 to
+   30 mA is needed at ss_cold to start within 5 ns, so a constant clip either starves ss_cold or
+   leaves tt and ff unlimited.
+2. A series pfet of 1200 um at L = 0.18 um between vdd and the header. Its gate was held at vdd
+   less a pfet and an nfet threshold by kit devices alone, a 20 um pfet and nfet diode-connected
+   at L = 0.15 um over ten 0.42 by 8 um nfets in series with their gates at vdd, with 3.6 pF of
+   MIM on the gate. The limit then follows the stack's own thresholds, and at ss_cold the gate
+   sits at 0.41 V. Stress and keying at every corner gave settled differences of 1.74 V at tt,
+   1.61 V at ff_hot, 1.38 V at ss_cold and 1.24 V at ss_hot, and devices at 2.04 V at tt (M1,
+   drain to source), 2.09 V at ff_hot (tank_p's damping switch, gate to drain, at a fall),
+   2.30 V at ff, 1.98 V, 0 C, where the difference settled at 2.26 V, and 2.25 to 2.36 V at
+   1.98 V. Start-up took 7.32 ns at ss_cold, 13.5 ns at ss_hot and 14.7 ns at ff_hot with
+   1.62 V, and the carrier at code 000 rose to 520.0 MHz at ff_hot against 452.6 MHz at code 001
+   at ss_cold.
+3. As attempt 2 with an 1800 um series pfet and 1.25 pF of MIM from its drain to vdd. Settled
+   differences of 1.83 V at tt, 1.91 V at ff_hot, 1.42 V at ss_cold, 1.36 V at ss_hot and 2.45 V
+   at ff, 1.98 V, 0 C, and devices at 2.11 V at tt and 2.18 V at ff_hot (M1, drain to source),
+   1.82 and 1.91 V at ss_hot and ss_cold, 2.45 V at ff, 0 C (M1, gate to drain) and 2.28 to
+   2.35 V at 1.98 V. Five mismatch samples at ff_hot gave 2.11 to 2.18 V. Start-up took 3.05 ns
+   at tt, 7.83 ns at ss_hot, 5.44 ns at ss_cold, 4.88 ns at ff_hot and 9.25 ns at ff_hot with
+   1.62 V. The channel bench put code 000 at 444.9 MHz at ss_cold, 446.0 MHz at ss_hot,
+   462.0 MHz at tt and 502.2 MHz at ff_hot, a ratio of 1.129 within the 1.142 that the bank's
+   1.120 span at ss_cold allows with the 1% window. At ss_cold with 1.98 V, where the limit
+   barely binds, code 000 fell to 429.2 MHz with a span of 1.107, so the corners spread by 1.170
+   against 1.130 and no re-centring of the coil meets both ends. With 10, 20 and 40 pF from the
+   series pfet's drain to vdd in place of the 1.25 pF, the pair kept more of its drive, so
+   ff_hot settled at 2.01, 2.09 and 2.18 V and ff at 0 C at 2.46 to 2.51 V, with code 000 at
+   497.6, 491.5 and 482.5 MHz at ff_hot. vtop still came within 0.05 V of vdd in every cycle at
+   ff_hot and reached it at tt, because the 1800 um series pfet runs in triode and holds its
+   drain near vdd, and M1's drain to source stayed at 2.10 V at tt. The review of this work
+   (doc/design_review.rst, findings 55 to 62) ran the 28 pF case with the series pfet at 900 um,
+   where it saturates: vtop then stayed 0.30 V below vdd, ff_hot settled at 1.78 V with M1 at
+   1.72 V and code 000 at 494.1 MHz, and ss_cold and ss_hot started in 6.5 and 7.2 ns, but
+   ff_hot still read 2.10 V at its edges, tt 2.07 V at a fall and ff at 0 C 2.39 V, and ss_cold
+   with 1.98 V put code 000 at 433.3 MHz, a spread of 1.140 against 1.128.
+
+Four causes keep the device-voltage rows out of reach of a set current. Edge events hold every
+1.98 V condition at 2.05 to 2.11 V at any settled difference down to 1.20 V: tank_p's damping
+switch just after a fall, with tank_p at -0.08 to -0.14 V, the closed trim switches at a fall,
+and the header at ff as the idle vtop is pulled to -0.09 V while on_b falls. The kept circuit
+shows them too, under its larger swing. The channel needs the limit to bind at ss_cold with
+1.98 V as well, where the self-biased stack pulls the carrier to 429 to 433 MHz. The two-diode
+reference drives the series pfet 3.4 mV/K harder toward cold, twice what holds the swing, so ff
+at 0 C settles 0.54 V above ff_hot. At tt, where the limit barely binds, vtop still rises above
+vdd at some falls. The circuit of commit 5d2f332 stays, the three device-voltage rows stay
+listed with these figures, and the window is worked in doc/design_review.rst (Window of the set
+stack current).
