@@ -570,13 +570,14 @@ that it uses at the corner that it runs at, with the drawn core extracted:
      - the same record
      - the mean over the settled burst, and before it
 
-The driver's outputs are replayed edge by edge and then held at their mean, so the carrier that
-the kick units couple back onto on and on_b is left out of the core bench. The bench then runs
-the keying deck on transistors and the model in Icarus on the same data edges, at the code
-nearest 450 MHz, and compares the start-up edge by edge. It also runs the model on a
-32767-bit PRBS15 at 50 Mb/s, slices its envelope with the project's slicer, and takes the 99%
-occupied bandwidth of the carrier (meas/spectrum.py: Welch's method with 65536-point Hann
-segments, the spectrum below 1.5 times the carrier, 0.5% of the power left out on each side).
+The driver's outputs are replayed edge by edge and then follow their mean over one carrier
+period, so the carrier that the kick units couple back onto on and on_b is left out of the core
+bench while a slow gate stays slow. The bench then runs the keying deck on transistors and the
+model in Icarus on the same data edges, at the code nearest 450 MHz, and compares the start-up
+edge by edge. It also runs the model on a 32767-bit PRBS15 at 50 Mb/s, slices its envelope with
+the project's slicer, and takes the 99% occupied bandwidth of the carrier (meas/spectrum.py:
+Welch's method with 65536-point Hann segments, the spectrum below 1.5 times the carrier, 0.5% of
+the power left out on each side).
 
 .. list-table::
    :header-rows: 1
@@ -876,8 +877,8 @@ from the tank held at vss pulls tank_p below vss in the first carrier cycle, so 
 source at tt reads 2.16 V against a settled 2.02 V, and a limit on the settled swing alone has
 to leave room for it. The tank nodes also differ by 28% in amplitude at ff_hot. The channel
 misses at the crossings listed above. Two planted start-up faults of the driver are no longer
-caught, because the start from the held tank is robust to slow switch edges, and the model's
-decay no longer follows the transistors'.
+caught, because the start from the held tank is robust to slow switch edges (two gate typos in
+the driver are caught in their place), and the model's decay no longer follows the transistors'.
 
 The model starts every burst from one of two fitted states, from idle or one zero bit after a
 burst, and interpolates between them by the tank's common mode. Its carrier carries no harmonics and no phase noise. No phase

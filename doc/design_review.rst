@@ -689,8 +689,11 @@ run the channel and trim rows over mismatch, the tap, the model or a supply ramp
      - Both stay planted and listed in signoff/pending. fault_circuit_damp guards the new
        turn-off. A slip in the damp fall path (the last pull-down at a tenth of its width)
        was tried on the schematic and gave 3.12 ns at ss_cold, so it does not serve either.
+       Two gate typos in the driver are now planted as well. fault_circuit_start is caught by
+       key_fast and fault_circuit_model_decay by the model's decay at ss_cold, which meets
+       the model-moving circuit fault again.
      - faults
-     - 6.48 ns (signoff run at commit ffc478f)
+     - 6.48 ns (signoff run at commit ffc478f); 36.45 ns and 8.02 ns with the new slips
    * - 54
      - The vss return of the damping switches, a 2.0 by 44.5 um metal4 strip, is not in the
        wiring budget. It measures about 1.05 ohm and carries 55 to 101 mA for a few hundred

@@ -457,10 +457,18 @@ Start-up faults outrun by the held tank
 The two planted driver slips (the last on_b pull-down at 5.5 um for 55 um, and the last on
 pull-up at 12.6 um for 126 um) slowed start-up at ss_cold beyond 9 ns while the kick units
 started the tank. With the tank held at vss, M1's own step starts the carrier, and at ss_cold
-the slips give 6.48 ns on transistors (on_b) and 2.95 ns on transistors and 2.56 ns on the
-model (on), in the signoff run at commit ffc478f. Both stay planted and listed
-in signoff/pending as misses. A slip in the new turn-off, the last damp pull-up at L = 1.5 um
-for 0.15 um, delays the damping switches and is caught by key_clean.
+the slips give 6.48 ns on transistors (on_b) and 2.95 ns on transistors and 2.56 ns on the model
+(on), in the signoff run at commit ffc478f. Both stay planted and listed in signoff/pending as
+misses. A slip in the new turn-off, the last damp pull-up at L = 1.5 um for 0.15 um, delays the
+damping switches and is caught by key_clean.
+
+A sweep of every tenfold width and length slip and every one-net typo in the driver, on a
+plain deck at ss_cold, found no decimal slip beyond 6.3 ns, because the held tank starts
+robustly. Two gate typos are planted instead. fault_circuit_start wires the middle on_b
+pull-up's gate to its own drain, which holds the header weakly on, and key_fast catches it with
+36.45 ns at ss_cold. fault_circuit_model_decay wires the last damp pull-up's gate to its own
+drain, which closes the damping switches weakly, and the model's decay then reads 8.02 ns at
+ss_cold against 6 ns (model_key_clean_ss_cold), so the model-moving circuit fault is met again.
 
 Switch gate skew after the longer switches
 ------------------------------------------
@@ -479,7 +487,9 @@ each corner. In every attempt the six kick units were tied to vss instead of on 
 keeps the tank load and takes the tank's ripple off the switch gates. With the tank held at vss
 the kick is no longer needed, because that change alone gave start-up of 3.25 ns at ss_cold,
 1.83 ns at tt and 1.01 ns at ff_hot (``signoff sim`` keying), against 12.5 ns without the kick
-before the tank was held.
+before the tank was held. It also took the driver's output stages at 1.98 V from 2.11 to 2.12 V
+down to 2.02 to 2.03 V (stress at tt and ff_hot), still above the rating, because on and on_b
+still pass the rails by up to 0.04 V at their edges.
 
 1. The header's on-level from a current replica. The last on_b pull-down was sourced from a rail
    at the gate voltage of a diode-connected pfet of a fortieth of the header's width, fed a
@@ -535,3 +545,14 @@ at 0 C settles 0.54 V above ff_hot. At tt, where the limit barely binds, vtop st
 vdd at some falls. The circuit of commit 5d2f332 stays, the three device-voltage rows stay
 listed with these figures, and the window is worked in doc/design_review.rst (Window of the set
 stack current).
+
+Driver replay hid a slow switch gate
+------------------------------------
+The core bench held each replayed driver output at its mean from 1.5 ns after its edge to the
+next edge. A gate that was still settling was therefore replayed at its burst average, so with
+the middle on_b pull-up's gate wired to its own drain the model started in 8.57 ns at ss_cold
+while the transistors took 36.45 ns. After the edge window each output now follows its mean over
+the next carrier period, taken every 0.25 ns, which still leaves out the carrier that the kick
+units couple onto on and on_b but keeps the slow fall. With that slip the model's core bench
+then finds no carrier at any code at ss_cold, in line with the transistors' 36.45 ns, and the
+unfaulted model figures moved by at most 0.01 ns at every corner.

@@ -22,10 +22,13 @@ from .model_fit import (edge_charge, fit_decay, fit_growth, fit_lag, period_mean
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_run.sv", "model/tx_model.sv"]
 
-# the driver's outputs are replayed sample by sample over each edge and then held at their
-# mean level, which leaves out the carrier that the kick units couple back onto on and on_b
+# the driver's outputs are replayed sample by sample over each edge and then follow their mean
+# over the next carrier period, which leaves out the carrier that the kick units couple back
+# onto on and on_b but keeps a switch gate that is still settling
 REPLAY_WINDOW = (-0.2e-9, 0.8e-9)
 REPLAY_SETTLE = 1.5e-9
+REPLAY_PERIOD = 1 / 450e6
+REPLAY_STEP = 0.25e-9
 
 # model steps, fine for keying and coarse for PRBS15
 KEYING_STEP = 10e-12
@@ -108,7 +111,7 @@ def measure_driver(folder, supply):
 
 
 def replay_sources(time, signals, edges):
-    """PWL sources that replay the driver's outputs over each edge, then hold their mean."""
+    """PWL sources that replay the driver's outputs over each edge, then follow their period mean."""
     starts = [edge + REPLAY_WINDOW[0] for edge in edges] + [time[-1]]
     lines = []
     for name, values in signals.items():
@@ -116,8 +119,11 @@ def replay_sources(time, signals, edges):
         for number, edge in enumerate(edges):
             inside = (time >= starts[number]) & (time <= edge + REPLAY_WINDOW[1])
             points += list(zip(time[inside], values[inside]))
-            level = window_mean(time, values, edge + REPLAY_SETTLE, starts[number + 1])
-            points += [(edge + REPLAY_SETTLE, level), (starts[number + 1] - time[1], level)]
+            last = max(edge + REPLAY_SETTLE, starts[number + 1] - REPLAY_PERIOD)
+            for moment in np.arange(edge + REPLAY_SETTLE, last + REPLAY_STEP / 2, REPLAY_STEP):
+                stop = min(moment + REPLAY_PERIOD, starts[number + 1])
+                points.append((moment, window_mean(time, values, moment, stop)))
+            points.append((starts[number + 1] - time[1], points[-1][1]))
         text = [f"{t:.6e} {v:.6e}" for t, v in points]
         lines.append(f"v{name} {name}_source 0 pwl(")
         lines.extend("+ " + " ".join(text[first:first + 4]) for first in range(0, len(text), 4))

@@ -57,7 +57,7 @@ benches that hold the extracted core.
 | model_agreement, start-up | within 1.5 ns | tt (every corner printed) | 0.30 ns (at most 0.68 ns) | model and extracted core |
 | model_prbs15, PRBS15 at 50 Mb/s | 0 errors | every corner | 0 at each | model |
 | occupied_bandwidth, 99% (stretch) | reported | tt (range over corners) | 230 MHz (207 to 239) | model |
-| model_key_fast (and model_key_fast_ss_cold), model_key_clean | at most 9 / 6 ns | worst ss_cold / ss_hot | 2.72 / 2.48 ns | model |
+| model_key_fast (and model_key_fast_ss_cold), model_key_clean (and model_key_clean_ss_cold) | at most 9 / 6 ns | worst ss_cold / ss_hot | 2.72 / 2.48 ns | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | once | 0, 0 | RTL in Icarus |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | slow and fast Liberty | 0, 0.586 ns, 0.151 ns | stock flow, sky130hd |
 | tap_quiet, tap_frequency, tap_duty, tap_start, tap_device_voltage | own rows | every corner | 0 edges, 0.0002%, 49.0 to 53.4%, at most 9.56 ns, at most 1.94 V | extracted core |
@@ -69,7 +69,7 @@ benches that hold the extracted core.
 | stress_phases, falling-edge phase gap | at most 60 deg | every corner | at most 45.4 deg | extracted core |
 | junction_forward, tank_swing, efficiency_on (stretch) | printed | every corner | 0.28 to 0.50 V, 1.49 to 2.67 V, 26 to 42% | extracted core |
 | DRC, LVS, PEX of tx_core | clean, match | | clean, match | layout |
-| planted faults | caught | | fault_circuit_damp, fault_logic and the layout fault caught; fault_circuit_keying and fault_circuit_model not caught, listed; fault_circuit_swing not built, listed | |
+| planted faults | caught | | fault_circuit_damp, fault_logic and the layout fault caught; fault_circuit_start and fault_circuit_model_decay missed their rows with 36.45 and 8.02 ns at ss_cold (signoff sim on patched copies, not in the run at ffc478f); fault_circuit_keying and fault_circuit_model not caught, listed; fault_circuit_swing not built, listed | |
 
 The channel at the crossings that signoff does not run is recorded in the datasheet, from
 `make crossings`, and its misses are listed. The rows still open are listed in
