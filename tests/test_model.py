@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.model_bench import prbs_edges, read_model_record, run_model  # noqa: E402
+from model.model_bench import prbs_edges, read_model_record, replay_sources, run_model  # noqa: E402
 from model.model_fit import fit_decay, fit_growth, fit_lag, first_order_lag  # noqa: E402
 from model.model_fit import recovery_time  # noqa: E402
 from meas.spectrum import harmonic_dbc, occupied_bandwidth, power_spectrum, record_bandwidth  # noqa: E402
@@ -235,3 +235,39 @@ def test_model_common_mode_recovers_toward_the_idle_kick(tmp_path):
     reached = time[after][np.argmax(envelope[after] >= 0.9 * 0.5 * SETTLED)]
     kick, growth = 0.5 * (0.06 + 0.02), 0.5 * (1.5e9 + 1.0e9)
     assert reached == pytest.approx(60e-9 + 0.4e-9 + reaching(kick, growth), abs=50e-12)
+
+
+# driver replay
+
+def replayed(text):
+    """Times and levels of the one PWL source in a replay deck."""
+    numbers = [float(value) for line in text.splitlines() if line.startswith("+ ") for value in line[2:].split()
+               if value != ")"]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def settling_gate(tau, ripple=0.1):
+    """A gate that falls from 1.8 V at 10 ns towards 0.2 V with time constant tau, under carrier ripple."""
+    time = np.arange(0, 60e-9, 10e-12)
+    after = np.clip(time - 10e-9, 0, None)
+    level = np.where(time < 10e-9, 1.8, 0.2 + 1.6 * np.exp(-after / tau))
+    return time, level + ripple * np.sin(2 * np.pi * CARRIER * time) * (time >= 10e-9)
+
+
+@pytest.mark.parametrize("tau", [0.3e-9, 10e-9])
+def test_replay_follows_a_settling_gate_without_its_ripple(tau):
+    time, gate = settling_gate(tau)
+    times, levels = replayed(replay_sources(time, {"on_b": gate}, [10e-9]))
+    assert np.all(np.diff(times) > 0)
+    for moment in (15e-9, 25e-9, 40e-9):
+        trend = 0.2 + 1.6 * tau / (1 / CARRIER) * (1 - math.exp(-(1 / CARRIER) / tau)) * math.exp(-(moment - 10e-9) / tau)
+        assert np.interp(moment, times, levels) == pytest.approx(trend, abs=0.02)
+
+
+def test_replay_tells_a_slow_gate_from_a_fast_one():
+    levels = {}
+    for tau in (0.3e-9, 10e-9):
+        time, gate = settling_gate(tau)
+        levels[tau] = np.interp(20e-9, *replayed(replay_sources(time, {"on_b": gate}, [10e-9])))
+    assert levels[10e-9] - levels[0.3e-9] > 0.5
+

@@ -69,7 +69,7 @@ benches that hold the extracted core.
 | stress_phases, falling-edge phase gap | at most 60 deg | every corner | at most 45.4 deg | extracted core |
 | junction_forward, tank_swing, efficiency_on (stretch) | printed | every corner | 0.28 to 0.50 V, 1.49 to 2.67 V, 26 to 42% | extracted core |
 | DRC, LVS, PEX of tx_core | clean, match | | clean, match | layout |
-| planted faults | caught | | fault_circuit_damp, fault_logic and the layout fault caught; fault_circuit_start and fault_circuit_model_decay missed their rows with 36.45 and 8.02 ns at ss_cold (signoff sim on patched copies, not in the run at ffc478f); fault_circuit_keying and fault_circuit_model not caught, listed; fault_circuit_swing not built, listed | |
+| planted faults | caught | | fault_circuit_damp, fault_logic and the layout fault caught, and fault_circuit_start and fault_circuit_model_decay caught with 36.45 and 8.02 ns at ss_cold (fault check of the CI run at commit 1417bc0); fault_circuit_keying and fault_circuit_model not caught, listed; fault_circuit_swing not built, listed | |
 
 The channel at the crossings that signoff does not run is recorded in the datasheet, from
 `make crossings`, and its misses are listed. The rows still open are listed in
