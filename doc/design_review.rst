@@ -770,7 +770,7 @@ runs of the review that follows.
    * - ss_hot and ss_cold, 1.62 V
      - Start-up within 9 ns and reach. The limit must not bind hard here.
      - none
-     - start-up 7.3 to 13.5 ns in attempts 2 and 3; 6.5 and 7.2 ns with 900 um and 28 pF
+     - start-up 5.4 to 13.5 ns in attempts 2 and 3; 6.5 and 7.2 ns with 900 um and 28 pF
 
 Once vtop is held below vdd, a set current can hold the settled difference at ff_hot between the
 channel's 1.3 V and the rating's 1.95 V, and the five mismatch samples of attempt 3 spread the
