@@ -252,6 +252,18 @@ and the reference's drive rose toward cold twice as fast as the swing allows. Th
 worked in doc/design_review.rst (Window of the set stack current), and the self-biased stack is
 kept.
 
+A fourth set moved the core's supply pin onto a net fed by a series pfet, with a bypass on that
+net and the series device's gate set as a mirror output by a threshold reference in a new block,
+tx_bias (doc/failures.rst, Set stack current through a threshold reference). With an 1800 um
+series device, 30 pF of bypass and a 41.0 nH coil, the extracted core held every other row of
+the specification that its run reached, and the largest device voltages fell to 2.07 V at tt,
+2.32 V at ff_hot and 2.41 V at ff at 0 C. It was not kept, because its small mirror diode spread
+the set current from 3.39 to 10.44 mA over ten samples, which moves ff_hot's carrier out of the
+trim range at three sigma, the series device ran in triode at the fast corner, the trim bias
+devices still read 2.07 V at tt as tank_p falls below vss at each rising edge, and its benches
+ran about six times slower, beyond the time that CI allows (doc/design_review.rst, findings 63
+to 69).
+
 .. list-table::
    :header-rows: 1
 

@@ -869,6 +869,140 @@ with the kick units tied to vss and a carrier moved by -0.37% by that change, id
 the MIM corner's own spread of 1.119, so a tank whose carrier depends less on the swing would
 not widen the channel window by itself.
 
+Window of the set stack current through tx_bias
+-----------------------------------------------
+
+A series pfet between vdd and the core's supply pin, with its gate set as a mirror output by a
+threshold reference, keeps the core as drawn and limits the stack current at every corner. The
+bounds below come from the probes and runs of doc/failures.rst (Set stack current through a
+threshold reference) on the extracted core. Each names the current of the series device in its
+knee, the figure that the bias sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 12 26
+
+   * - Condition
+     - Bound, and why
+     - Bound
+     - Figures
+   * - ss_cold, 1.62 V
+     - Every code must start and the largest step stay at or below 1.8%. The series device takes
+       headroom near its knee, so the current must sit well above the stack's own, and the
+       bypass must hold vcore while the tank grows.
+     - at least 4.5 mA at 900 um, 20 pF or more
+     - 5 of 8 codes at 3.5 mA, step 1.76 to 1.88%
+   * - ss_cold, 1.98 V
+     - Code 111 must reach 445.5 MHz after re-centring, so the limit must bind here.
+     - at most about 5 mA
+     - 442.1 MHz at about 5 mA and 41.9 nH
+   * - ff, 1.98 V, 0 C
+     - Code 000 must stay at or below 454.5 MHz after re-centring, so the fast corner needs a
+       wider swing than the slow one.
+     - at least about 6 mA
+     - ratio 1.022 to 1.024 at 4 to 5 mA against 1.020
+   * - tt, 1.8 V
+     - Rating. The settled difference of 1.34 to 1.46 V at 4 to 5 mA left 1.92 V at a rising
+       edge with the probe, and 1.74 V settled left 2.07 V at the trim bias devices.
+     - at most about 5 mA
+     - 1.92 V at 4 to 5 mA, 2.07 V at the bias of attempt 3
+   * - ss_hot, 1.62 V
+     - Reach at -6 dBm.
+     - none that binds
+     - 2.82 dBm in attempt 3
+
+The slow corners need about 4.5 to 5 mA and the fast corner about 6 mA, a ratio of about 1.3,
+so the reference must give more current at ff than at ss and little more at 1.98 V than at
+1.62 V. Three sigma of mismatch must fit inside that window as well. The window at the slow
+corners is about 10% wide, narrower than the 12.6% of three sigma over the ten samples of
+attempt 2 and far narrower than the 3.39 to 10.44 mA of attempt 3, so no reference built so far
+fits it. The device-voltage rows at
+1.98 V stay out of reach of any current in this window, because the trim bias devices, M1 and
+the header see a tank node or vtop below vss at the rising edges while their other terminal sits
+at vdd (finding 64).
+
+Review of tx_bias and the series limit
+--------------------------------------
+
+One reviewer who had no part in the work got only the specification, this document,
+doc/failures.rst and a proposal of attempt 3 with the window as first written. It ran keying,
+stress, channel, idle and bias on the schematic core, with probe decks, within about 50
+minutes. It did not run the extracted core, stream, the model, the tap, the faults, the logic
+or the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, figure
+   * - 63
+     - At ff_hot and at ff with 1.98 V and 0 C the series device runs in triode during a burst,
+       with 0.09 to 0.29 V across it, so it does not set the current. The tank settles at 2.16
+       and 2.28 V, and M1 reads 2.17 and 2.28 V gate to drain.
+     - major
+     - Open. The series device must saturate with vcore well below vdd at the fast corner, as
+       finding 55 showed for a narrower device.
+     - stress at ff_hot: 2.163 V settled, 2.276 V at 0 C
+   * - 64
+     - device_voltage misses at tt, where the proposal expected 1.92 V. At each rising edge
+       tank_p falls to -0.26 V within 3 ns, and a trim bias device whose gate is at a trim pin
+       at vdd reads 2.065 V gate to drain. Every code but 000 has such a gate at vdd.
+     - major
+     - Open. The first undershoot of tank_p or the trim bias devices' gate level must change,
+       which no stack current does.
+     - stress at tt: 2.065 V, 2.069 V on the extracted core
+   * - 65
+     - bias_current_mismatch misses. Ten samples give 3.39 to 5.71 mA at ss_hot and 6.64 to
+       10.44 mA at ff_hot, and the same samples are high or low at every corner, so one small
+       device's draw sets the spread.
+     - major
+     - Open. The 0.42/0.5 um mirror diode must grow in area, as in attempt 2.
+     - bias over ten samples: 3.12 to 10.44 mA
+   * - 66
+     - ff_hot trims to code 000 at 450.2 MHz, so less current has no code left. With vg 19 mV
+       higher code 000 reads 453.2 MHz, and with 46 mV, three sigma low, 459.7 MHz, 2.16% off.
+     - major
+     - Open. A larger coil would bring ff_hot down but widens the step at ss_cold (finding 67),
+       so the window must be set with the mismatch included.
+     - channel sweep with a probe offset on vg: 453.15 and 459.73 MHz
+   * - 67
+     - The largest trim step at ss_cold is 1.807% on the schematic core, from code 110 to 111,
+       and grows as the current falls: 1.83% at 23% less and 1.90% at three sigma low.
+     - major
+     - Open. The extracted core reads 1.756%, and 1.769% over its mismatch samples, but the low
+       end of the current window must keep it.
+     - channel at ss_cold: 1.8072% on the schematic
+   * - 68
+     - The bias bench does not show a burst's current. At each rising edge vg is pulled down 25
+       to 36 mV through the series device's gate-drain capacitance and recovers with a time
+       constant of about 3.3 us, so the series device carries 26 to 34% more than at the
+       mirror's own vg, 6.52 against 4.88 mA at ff_hot.
+     - minor
+     - Open. A faster diode branch, or more hold capacitance weighed against start-up.
+     - probes of ten single bits at 100 Mb/s and of a vg step
+   * - 69
+     - At 1.98 V on and on_b pass the rails for the whole burst, not only at edges, because the
+       kick units couple the carrier onto them: on spans 1.886 to 2.064 V and on_b -0.086 to
+       0.056 V, and the driver's output stages read 2.08 to 2.09 V.
+     - minor
+     - Added to the window above. Tying the kick units to vss, as the earlier attempts did,
+       would remove it and needs a redraw of the core.
+     - stress at 1.98 V, every corner
+
+Checked and found sound by that review: start-up at ss_cold after a long zero and after one
+zero bit (2.95 to 2.96 ns, and 2.89 to 2.99 ns at the current's low end with every code
+running), the bias's start-up from 1 us, 100 us and 1 ms ramps (7.7 to 12.7 us after a 1 us
+ramp), that benches starting from the operating point find the running reference (vg 0.605 V
+at ss_cold and 1.178 V at ff_hot against 0.601 and 1.170 V on the bias bench), idle current of
+0.74 uA at ff_hot with 0.34 uA in tx_bias, and the set current in the first 3 ns of a burst
+after a long zero and after one zero bit (3.457 and 3.451 mA at ss_cold). It also put the
+carrier shift at code 100 from the kept circuit at -1.8% at tt, -4.2% at ss_hot, -4.6% at
+ss_cold and +1.4% at ff_hot, with the untrimmed spread growing from 2.0 to 6.0%.
+
 Open
 ----
 
@@ -877,7 +1011,12 @@ The tank swings beyond the rating of the 1.8 V devices at tt, ff_hot, 1.98 V and
 and stay listed in signoff/pending with their figures. Three attempts at a set stack current
 with the tank held at vss showed that edge events at 1.98 V, the channel at the 1.98 V end of
 ss_cold and the reference's temperature keep them out of reach (Window of the set stack
-current). Findings 50 to 54, 57 and 59 are open.
+current). A fourth set of attempts, through a threshold reference in a new block, tx_bias,
+held every row that its run reached on the extracted core but missed its own current window
+under mismatch, left the fast corner's series device in triode and kept the rising-edge stress
+of the trim bias devices
+(Window of the set stack current through tx_bias, findings 63 to 69). Findings 50 to 54, 57,
+59 and 63 to 69 are open.
 
 Block benches
 -------------

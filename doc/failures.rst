@@ -556,3 +556,63 @@ the next carrier period, taken every 0.25 ns, which still leaves out the carrier
 units couple onto on and on_b but keeps the slow fall. With that slip the model's core bench
 then finds no carrier at any code at ss_cold, in line with the transistors' 36.45 ns, and the
 unfaulted model figures moved by at most 0.01 ns at every corner.
+
+Set stack current through a threshold reference
+-----------------------------------------------
+The stack current was set a fourth time, on a copy of commit 83a6cb7 with the change applied
+and not committed, with the core left as drawn. The core's supply pin moved from vdd to a net
+vcore, fed from vdd by a series pfet at L = 0.18 um with a MIM bypass on vcore, and the series
+device's gate was set by a new block, tx_bias, as a mirror output. The coil was raised to
+re-centre the carrier, and the trim search waited 1024 reference clocks after reset for the
+bias. The figures below come from ``signoff sim`` and ``signoff run`` on the extracted core
+unless a run is named as schematic.
+
+1. A window probe, with an ideal current into a diode of a hundredth of the series device's
+   width, which is not a design. With 900 um, 10 pF and 3.5 mA every corner settled at 1.15 to
+   1.36 V of tank difference and started within 2.9 ns at its trimmed code, but at ss_cold codes
+   000 to 010 did not start, because the series device near its knee took 0.19 V of the 1.62 V
+   supply. 4.5 mA at 900 um, or 3.5 mA at 3600 um, ran every code. With 1200 um and 10 pF of MIM
+   on vcore, start-up at ss_cold took 7.6 to 14 ns before and after re-centring the coil,
+   because the tank first grew on the charge of the bypass and then sagged below 90% while vcore
+   settled. With 20 pF it took 2.9 ns at 42.5 nH, where ss_cold trims to code 111. The largest
+   trim step at ss_cold grew with the coil, from 1.74 to 1.76% at 36.4 nH to 1.78 to 1.88% at
+   42.5 nH, and fell with a larger series device and bypass (1.77% with 2400 um and 30 pF at 8
+   mA). At a constant current the fast corner kept too little swing to pull its carrier down, so
+   ff at 1.98 V and 0 C put code 000 at 497.7 to 499.8 MHz against code 111 at 487.0 to 488.2
+   MHz at ss_hot, a ratio of 1.022 to 1.024 against the 1.020 that the 1% window allows. It
+   needed about 6 mA there against 4 to 5 mA at the slow corners.
+2. tx_bias as a threshold reference, on its own bench (schematic, series device 1200 um, vcore
+   held at 1.3 V). An 8/4 um nfet's gate-source voltage across 3.4 Mohm of res_high_po_0p35, a
+   pfet mirror with a cascode, six copies of the reference nfet over a 150 kohm tail that
+   cancels the reference's fall with temperature, and a mirror diode of six strings of forty
+   0.42/0.18 um pfets in series, so that the diode follows the series device's threshold, with a
+   0.42/5.3 um pfet above it that takes gate drive off as vdd rises. It set 4.90 to 5.73 mA at
+   every corner, supply end and 0 C, started from a 1 us supply ramp within 5.7 to 9.8 us, drew
+   0.58 uA at ff_hot with the series device, and spread by 4.2% per sigma over ten samples at
+   ff_hot and ss_hot. Its 287 devices are over twice the macro's 111, and in the macro, with
+   nine strings for an 1800 um series device, the keying bench's sixteen conditions took 16
+   minutes, where the probe of attempt 1 ran thirty-two in 5, so this diode was not kept.
+3. As attempt 2 with a single 0.42/0.5 um mirror diode and 6.8 Mohm, a series device of 1800 um
+   with 30 pF on vcore and a 41.0 nH coil, in the whole macro (``signoff run`` of the
+   configuration, stopped in the fault reruns). The bias set 4.03 mA at ss_cold and 7.94 mA at
+   ff_hot on its bench and started within 7.7 to 12.7 us. On the extracted core every row of the
+   specification that the kept circuit meets was met except the two PRBS7 rows at 50 Mb/s and
+   the average power, which come from the stream bench, whose four runs had not finished after
+   40 minutes against about 12: start-up 2.94 ns worst, decay 4.74 ns, reach 2.82 dBm, carrier
+   error 0.82% worst at ss_hot, trim step 1.756% at ss_cold and 1.769% over its mismatch
+   samples, idle current 0.74 uA at ff_hot and model agreement 0.92 ns. The device voltages fell
+   to 2.07 V at tt, 2.32 V at ff_hot, 2.34 to 2.36 V at 1.98 V and 2.41 V at ff at 0 C, against
+   2.16, 2.68, 2.48 to 2.68 and 2.97 V, but the series device ran in triode at the fast corner
+   and left ff_hot settling at 2.17 V and ff at 0 C at 2.28 V. The largest pair moved to the
+   trim bias devices, gate to drain, with their gate at a trim pin at vdd while tank_p falls to
+   -0.26 V at each rising edge. The single diode spread the series current from 3.39 to 10.44 mA
+   over ten samples at ss_hot and ff_hot, against the own window of 3.5 to 9 mA.
+
+Attempt 3 was not kept. The mismatch of its small diode left the current window, which the
+review of this work showed also moves ff_hot's carrier out of the trim range at three sigma
+(doc/design_review.rst, Review of tx_bias and the series limit), and the slower benches put the
+configuration's run well beyond the time that CI allows. A reference that keeps attempt 2's
+matching with a handful of devices, a series device that saturates at the fast corner, and a
+change for the trim bias devices' rising-edge stress are needed before a set current can land.
+The circuit of commit 5d2f332 stays, and the three device-voltage rows stay listed with these
+figures.

@@ -74,13 +74,13 @@ benches that hold the extracted core.
 The channel at the crossings that signoff does not run is recorded in the datasheet, from
 `make crossings`, and its misses are listed. The rows still open are listed in
 `signoff/pending`, which CI prints. The turn-off no longer charges the tank, so the rating now
-holds at every corner at 1.62 V. Eleven attempts at a stack current set by a reference are in
-doc/failures.rst, and doc/design_review.rst (Window of the set stack current) shows that edge
-events at 1.98 V, the channel at the 1.98 V end of ss_cold and the reference's temperature keep
-the rating out of reach of a set current, so the self-biased stack is kept and the
-device-voltage rows stay listed. The datasheet is
-doc/datasheet.rst, the design review doc/design_review.rst and the design failure notes
-doc/failures.rst.
+holds at every corner at 1.62 V. Fourteen attempts at a stack current set by a reference are in
+doc/failures.rst, and doc/design_review.rst (Window of the set stack current, and Window of the
+set stack current through tx_bias) shows that edge events at 1.98 V, the current window under
+mismatch and the rising-edge stress of the trim bias devices keep the rating out of reach of a
+set current so far, so the self-biased stack is kept and the device-voltage rows stay listed.
+The datasheet is doc/datasheet.rst, the design review doc/design_review.rst and the design
+failure notes doc/failures.rst.
 
 ## Tools
 
