@@ -259,10 +259,9 @@ series device, 30 pF of bypass and a 41.0 nH coil, the extracted core held every
 the specification that its run reached, and the largest device voltages fell to 2.07 V at tt,
 2.32 V at ff_hot and 2.41 V at ff at 0 C. It was not kept, because its small mirror diode spread
 the set current from 3.39 to 10.44 mA over ten samples, which moves ff_hot's carrier out of the
-trim range at three sigma, the series device ran in triode at the fast corner, the trim bias
-devices still read 2.07 V at tt as tank_p falls below vss at each rising edge, and its benches
-ran about six times slower, beyond the time that CI allows (doc/design_review.rst, findings 63
-to 69).
+trim range at three sigma, the series device ran in triode at the fast corner, and the trim bias
+devices still read 2.07 V at tt as tank_p falls below vss at each rising edge
+(doc/design_review.rst, findings 63 to 69).
 
 .. list-table::
    :header-rows: 1

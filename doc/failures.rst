@@ -590,16 +590,18 @@ unless a run is named as schematic.
    every corner, supply end and 0 C, started from a 1 us supply ramp within 5.7 to 9.8 us, drew
    0.58 uA at ff_hot with the series device, and spread by 4.2% per sigma over ten samples at
    ff_hot and ss_hot. Its 287 devices are over twice the macro's 111, and in the macro, with
-   nine strings for an 1800 um series device, the keying bench's sixteen conditions took 16
-   minutes, where the probe of attempt 1 ran thirty-two in 5, so this diode was not kept.
+   nine strings for an 1800 um series device, the keying bench at tt took 378 s alone on one
+   thread against 83 s for the kept circuit, so this diode was not kept.
 3. As attempt 2 with a single 0.42/0.5 um mirror diode and 6.8 Mohm, a series device of 1800 um
    with 30 pF on vcore and a 41.0 nH coil, in the whole macro (``signoff run`` of the
    configuration, stopped in the fault reruns). The bias set 4.03 mA at ss_cold and 7.94 mA at
    ff_hot on its bench and started within 7.7 to 12.7 us. On the extracted core every row of the
    specification that the kept circuit meets was met except the two PRBS7 rows at 50 Mb/s and
-   the average power, which come from the stream bench, whose four runs had not finished after
-   40 minutes against about 12: start-up 2.94 ns worst, decay 4.74 ns, reach 2.82 dBm, carrier
-   error 0.82% worst at ss_hot, trim step 1.756% at ss_cold and 1.769% over its mismatch
+   the average power, whose stream runs had not finished after 40 minutes while the fault reruns
+   and a review shared the machine. Alone on one thread the stream bench at tt later gave zero
+   errors and 4.16 mW in 203 s, against 169 s for the kept circuit, and keying at tt took 106 s
+   against 83 s. The other figures were start-up 2.94 ns worst, decay 4.74 ns, reach 2.82 dBm,
+   carrier error 0.82% worst at ss_hot, trim step 1.756% at ss_cold and 1.769% over its mismatch
    samples, idle current 0.74 uA at ff_hot and model agreement 0.92 ns. The device voltages fell
    to 2.07 V at tt, 2.32 V at ff_hot, 2.34 to 2.36 V at 1.98 V and 2.41 V at ff at 0 C, against
    2.16, 2.68, 2.48 to 2.68 and 2.97 V, but the series device ran in triode at the fast corner
@@ -609,10 +611,9 @@ unless a run is named as schematic.
    over ten samples at ss_hot and ff_hot, against the own window of 3.5 to 9 mA.
 
 Attempt 3 was not kept. The mismatch of its small diode left the current window, which the
-review of this work showed also moves ff_hot's carrier out of the trim range at three sigma
-(doc/design_review.rst, Review of tx_bias and the series limit), and the slower benches put the
-configuration's run well beyond the time that CI allows. A reference that keeps attempt 2's
-matching with a handful of devices, a series device that saturates at the fast corner, and a
-change for the trim bias devices' rising-edge stress are needed before a set current can land.
-The circuit of commit 5d2f332 stays, and the three device-voltage rows stay listed with these
-figures.
+review of this work showed also moves ff_hot's carrier out of the trim range at three sigma, and
+the review found four more major faults (doc/design_review.rst, Review of tx_bias and the series
+limit). A reference that keeps attempt 2's matching with a handful of devices, a series device
+that saturates at the fast corner, and a change for the trim bias devices' rising-edge stress
+are needed before a set current can land. The circuit of commit 5d2f332 stays, and the three
+device-voltage rows stay listed with these figures.
