@@ -911,15 +911,14 @@ knee, the figure that the bias sets.
      - none that binds
      - 2.82 dBm in attempt 3
 
-The slow corners need about 4.5 to 5 mA and the fast corner about 6 mA, a ratio of about 1.3,
-so the reference must give more current at ff than at ss and little more at 1.98 V than at
-1.62 V. Three sigma of mismatch must fit inside that window as well. The window at the slow
-corners is about 10% wide, narrower than the 12.6% of three sigma over the ten samples of
-attempt 2 and far narrower than the 3.39 to 10.44 mA of attempt 3, so no reference built so far
-fits it. The device-voltage rows at
-1.98 V stay out of reach of any current in this window, because the trim bias devices, M1 and
-the header see a tank node or vtop below vss at the rising edges while their other terminal sits
-at vdd (finding 64).
+The slow corners need about 4.5 to 5 mA and the fast corner about 6 mA, a ratio of about 1.3, so
+the reference must give more current at ff than at ss and little more at 1.98 V than at 1.62 V.
+Three sigma of mismatch must fit inside that window as well. The window at the slow corners is
+about 10% wide, narrower than the 12.6% of three sigma over the ten samples of attempt 2 and far
+narrower than the 3.39 to 10.44 mA of attempt 3, so no reference built so far fits it. The
+device-voltage rows at 1.98 V stay out of reach of any current in this window, because the trim
+bias devices, M1 and the header see a tank node or vtop below vss at the rising edges while
+their other terminal sits at vdd (finding 64).
 
 Review of tx_bias and the series limit
 --------------------------------------

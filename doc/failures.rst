@@ -617,3 +617,13 @@ limit). A reference that keeps attempt 2's matching with a handful of devices, a
 that saturates at the fast corner, and a change for the trim bias devices' rising-edge stress
 are needed before a set current can land. The circuit of commit 5d2f332 stays, and the three
 device-voltage rows stay listed with these figures.
+
+Device voltage read against vdd for a body on vcore
+---------------------------------------------------
+In the first runs of the threshold-reference attempts the stress bench still read M1's body, the
+header's source and body and the trim inverters' pfets at vdd, while the core's supply pin,
+which carries them, had moved to vcore. M1 then read 2.199 V gate to body at ff_hot with 10 pF
+on vcore, where against vcore it read 2.086 V. For the later runs the measurement's device list
+took those terminals from vcore and gained the series device. That change went with the attempts
+and is not in the committed measurement, because the core's supply pin stays on vdd, so a later
+circuit that moves the pin must carry it and its tests.
