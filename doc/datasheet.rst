@@ -65,11 +65,14 @@ Trim
 
 Each code adds or removes MIM units across the tank, so the carrier rises by 1.2% to 1.65% a
 step. The code must be chosen for each part and condition. On chip, the trim search sets it at
-power-up (see Trim search). Every macro testbench runs with the search in reset or bypass
-(tap_en low, trim pins from static sources) and chooses the code itself: it sweeps the eight
-codes first, in the same run and mismatch sample (benches/trim_sweep.ctl), takes the code whose
-carrier is nearest to 450 MHz and then runs its own stimulus at that code. The code is printed
-with the figures.
+power-up (see Trim search). That code keeps the carrier within 1% of 450 MHz only near the
+supply and temperature at which the search ran, because the carrier moves with both (see the
+supply pushing under Device voltage). A part whose supply or temperature moves must search
+again, and a fall of bypass starts a new search. Every macro testbench runs with the search in
+reset or bypass (tap_en low, trim pins from static sources) and chooses the code itself: it
+sweeps the eight codes first, in the same run and mismatch sample (benches/trim_sweep.ctl),
+takes the code whose carrier is nearest to 450 MHz and then runs its own stimulus at that code.
+The code is printed with the figures.
 
 Performance
 -----------
@@ -77,7 +80,10 @@ Performance
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, MIM high), ss_cold (1.62 V, 0 C, MIM
 high) and ff_hot (1.98 V, 85 C, MIM low). Keying drives two 60 ns ones around a single zero bit
 and then two 40 ns ones, so the decay is read at four falling-edge phases. The table gives the
-worst of the four edges.
+worst of the four edges. Start-up and decay are read on the envelope at rf_out, twice the
+magnitude of its component at the carrier frequency averaged over one carrier period centred on
+each sample (meas/envelope.py). The carrier frequency is taken from the zero crossings of the
+first burst and lies near 450 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +190,7 @@ worst of the four edges.
      - 49.0
      - 53.4
      - 35 to 65 (own row)
-   * - peak voltage on a tap squarer device (V)
+   * - peak gate, drain and source voltage of the squarer devices (V)
      - 1.77
      - 1.58
      - 1.58
@@ -674,6 +680,8 @@ f(code) runs below the keying deck's carrier at the same code (0.25% at code 011
 because the core bench's switch
 gates carry no ripple, so on the model a near tie between two codes can go the other way. The
 second harmonic is not in the model, and it is left out of the bandwidth by the span above.
+The model also leaves out the pulse that each data edge puts on rf_out through the DC block,
+so its occupied bandwidth covers the carrier alone.
 
 .. image:: model_keying.png
 
@@ -879,20 +887,24 @@ Limitations
 -----------
 
 The tank swings beyond the rating of the 1.8 V devices at tt (2.16 V), ff_hot (2.68 V), every
-corner at 1.98 V (up to 2.68 V) and ff at 1.98 V and 0 C (2.97 V). The rating holds at every
-corner at 1.62 V and at ss_hot and ss_cold (see Device voltage). The device_voltage rows gate in
-signoff/ook_tx.toml and are listed in signoff/pending, so the macro is not fit for a release. A
-stack current set from kit devices can hold the settled swing, but not the edge events at 1.98
-V, the channel at the 1.98 V end of ss_cold or ff at 0 C (see Device voltage). The first rise
-from the tank held at vss pulls tank_p below vss in the first carrier cycle, so M1's drain to
-source at tt reads 2.16 V against a settled 2.02 V, and a limit on the settled swing alone has
-to leave room for it. The tank nodes also differ by 28% in amplitude at ff_hot. The channel
-misses at the crossings listed above. Two planted start-up faults of the driver are no longer
-caught, because the start from the held tank is robust to slow switch edges (two gate typos in
-the driver are caught in their place), and the model's decay no longer follows the transistors'.
+corner at 1.98 V (up to 2.68 V) and ff at 1.98 V and 0 C (2.97 V). The tap's devices also exceed
+the rating at 1.8 and 1.98 V. While the tap is off and the carrier runs, the squarer pfet's gate
+is pulled below vss (gate to body), and at 1.98 V the net en rings beyond both rails, which
+stresses the devices that it drives. The rating holds at every corner at 1.62 V and at ss_hot
+and ss_cold (see Device voltage). The device_voltage rows gate in signoff/ook_tx.toml and are
+listed in signoff/pending, so the macro is not fit for a release. A stack current set from kit
+devices can hold the settled swing, but not the edge events at 1.98 V, the channel at the 1.98 V
+end of ss_cold or ff at 0 C (see Device voltage). The first rise from the tank held at vss pulls
+tank_p below vss in the first carrier cycle, so M1's drain to source at tt reads 2.16 V against
+a settled 2.02 V, and a limit on the settled swing alone has to leave room for it. The tank
+nodes also differ by 28% in amplitude at ff_hot. The channel misses at the crossings listed
+above. Two planted start-up faults of the driver are no longer caught, because the start from
+the held tank is robust to slow switch edges (two gate typos in the driver are caught in their
+place), and the model's decay no longer follows the transistors'.
 
 The model starts every burst from one of two fitted states, from idle or one zero bit after a
-burst, and interpolates between them by the tank's common mode. Its carrier carries no harmonics and no phase noise. No phase
-noise figure is quoted. The trim search has been simulated only at RTL and through the stock
-flow's static timing, not on the routed netlist, and calibration has been run only on the
-model.
+burst, and interpolates between them by the tank's common mode. Its carrier carries no harmonics
+and no phase noise. The model also leaves out the pulse that each data edge puts on rf_out
+through the DC block, so its occupied bandwidth covers the carrier alone. No phase noise figure
+is quoted. The trim search has been simulated only at RTL and through the stock flow's static
+timing, not on the routed netlist, and calibration has been run only on the model.

@@ -56,11 +56,11 @@ benches that hold the extracted core.
 | idle_current | at most 2 uA | ff_hot | 0.40 uA | extracted core |
 | model_agreement, start-up | within 1.5 ns | tt (every corner printed) | 0.30 ns (at most 0.68 ns) | model and extracted core |
 | model_prbs15, PRBS15 at 50 Mb/s | 0 errors | every corner | 0 at each | model |
-| occupied_bandwidth, 99% (stretch) | reported | tt (range over corners) | 230 MHz (207 to 239) | model |
+| occupied_bandwidth, 99%, carrier alone (stretch) | reported | tt (range over corners) | 230 MHz (207 to 239) | model |
 | model_key_fast (and model_key_fast_ss_cold), model_key_clean (and model_key_clean_ss_cold) | at most 9 / 6 ns | worst ss_cold / ss_hot | 2.72 / 2.48 ns | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | once | 0, 0 | RTL in Icarus |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | slow and fast Liberty | 0, 0.586 ns, 0.151 ns | stock flow, sky130hd |
-| tap_quiet, tap_frequency, tap_duty, tap_start, tap_device_voltage | own rows | every corner | 0 edges, 0.0002%, 49.0 to 53.4%, at most 9.56 ns, at most 1.94 V | extracted core |
+| tap_quiet, tap_frequency, tap_duty, tap_start, tap_device_voltage (squarer gate, drain and source) | own rows | every corner | 0 edges, 0.0002%, 49.0 to 53.4%, at most 9.56 ns, at most 1.94 V | extracted core |
 | match_input | 100 to 130 ohm | every corner | 115.4 to 124.9 ohm | schematic |
 | stream_100 (stretch) | 0 errors | every corner | 0 at each | extracted core |
 | reach_typical (stretch) | at least 0 dBm | tt | +5.28 dBm | extracted core |
